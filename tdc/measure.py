@@ -1,0 +1,240 @@
+# =============================================================================
+# measure.py  timing, linearity, lock and power figures of the column TDC
+# =============================================================================
+
+import numpy as np
+
+LSB_PS = 125.0
+TAPS = 32
+WORD_BITS = 13
+
+
+class MeasureError(ValueError):
+    """A waveform or a list of times that can't give the figure asked for."""
+
+
+# -----------------------------------------------------------------------------
+# Waveform crossings
+# -----------------------------------------------------------------------------
+def _checked(time, value):
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise MeasureError("a waveform needs equal time and value vectors of two points or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasureError("a waveform holds a value that is not a number")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("waveform time runs backwards")
+    return time, value
+
+
+def crossings(time, value, level, edge="rise"):
+    """Times at which value passes level, linearly interpolated."""
+    if edge not in ("rise", "fall"):
+        raise MeasureError(f"edge must be 'rise' or 'fall', not {edge!r}")
+    time, value = _checked(time, value)
+    above = value >= level
+    if edge == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0, v1 = value[index], value[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def level_at(time, value, when):
+    """The waveform's value at the given times, linearly interpolated."""
+    time, value = _checked(time, value)
+    when = np.atleast_1d(np.asarray(when, dtype=float))
+    if np.any(when < time[0]) or np.any(when > time[-1]):
+        raise MeasureError("a sample time lies outside the waveform")
+    return np.interp(when, time, value)
+
+
+# -----------------------------------------------------------------------------
+# Span and linearity from tap crossing times
+# -----------------------------------------------------------------------------
+def _tap_offsets(tap_times):
+    times = np.asarray(tap_times, dtype=float)
+    if times.shape != (TAPS + 1,):
+        raise MeasureError(f"expected {TAPS + 1} tap crossing times (tap 0 to tap {TAPS}), got {times.size}")
+    if not np.all(np.isfinite(times)):
+        raise MeasureError("a tap crossing time is missing")
+    return times - times[0]
+
+
+def span(tap_times):
+    """Tap 0 to tap 32, in the units of the times given."""
+    return _tap_offsets(tap_times)[-1]
+
+
+def worst_span(spans, target):
+    """The span farthest from target, keeping its sign of error."""
+    spans = np.asarray(spans, dtype=float)
+    if spans.size == 0 or not np.all(np.isfinite(spans)):
+        raise MeasureError("no span to judge")
+    return spans[np.argmax(np.abs(spans - target))]
+
+
+def bin_widths(tap_times, period):
+    """Widths of the 32 codes of one period, the counter-boundary bin last.
+
+    Code n (taps 1 to n high) covers tap n to tap n+1. The boundary word joins
+    n = 0 at one edge with n = 32 at the next, so its width is tap 1's offset
+    plus what tap 32 leaves of the period.
+    """
+    offsets = _tap_offsets(tap_times)
+    if not period > 0:
+        raise MeasureError("the period must be positive")
+    inner = np.diff(offsets[1:])
+    boundary = offsets[1] + (period - offsets[-1])
+    return np.append(inner, boundary)
+
+
+def dnl(widths, lsb=None):
+    """DNL of each bin in LSB. The ideal LSB is the mean width unless given."""
+    widths = np.asarray(widths, dtype=float)
+    if widths.size == 0 or not np.all(np.isfinite(widths)):
+        raise MeasureError("no bin widths")
+    lsb = widths.mean() if lsb is None else lsb
+    return widths / lsb - 1.0
+
+
+def worst(values):
+    """The entry of largest magnitude, with its sign."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasureError("nothing to judge")
+    return values[np.argmax(np.abs(values))]
+
+
+def missing_codes(widths):
+    """Bins of zero or negative width, which no time can reach."""
+    return int(np.sum(np.asarray(widths, dtype=float) <= 0.0))
+
+
+def inl_from_histogram(counts):
+    """DNL and INL of a code-density histogram, in LSB, end-point free.
+
+    INL at code k is the sum of the DNL of codes below it plus half its own,
+    so a single wide code shows as a step centred on it.
+    """
+    counts = np.asarray(counts, dtype=float)
+    if counts.size < 2 or np.any(counts < 0) or not np.all(np.isfinite(counts)):
+        raise MeasureError("a histogram needs two or more non-negative counts")
+    if counts.sum() == 0:
+        raise MeasureError("the histogram is empty")
+    code_dnl = counts / counts.mean() - 1.0
+    code_inl = np.cumsum(code_dnl) - code_dnl / 2.0
+    return code_dnl, code_inl
+
+
+# -----------------------------------------------------------------------------
+# Loop figures
+# -----------------------------------------------------------------------------
+def cycle_errors(ref_times, fb_times, period):
+    """Phase error of each launch: the feedback edge nearest the next reference edge, less that edge.
+
+    This pairs launch k with its own feedback edge while the replica delay lies
+    between half a period and one and a half, which holds from reset onwards
+    because the minimum delay is above half a period. A reference edge with no
+    feedback edge within half a period is skipped, never paired with another.
+    """
+    ref = np.asarray(ref_times, dtype=float)
+    fb = np.asarray(fb_times, dtype=float)
+    if ref.size < 3 or fb.size < 2:
+        raise MeasureError("too few loop edges to pair")
+    if not (np.all(np.isfinite(ref)) and np.all(np.isfinite(fb))):
+        raise MeasureError("a loop edge time is not a number")
+    errors, starts = [], []
+    for launch, following in zip(ref[:-1], ref[1:]):
+        if not 0.5 * period < following - launch < 1.5 * period:
+            raise MeasureError("reference edges are not one period apart")
+        near = fb[np.abs(fb - following) < 0.5 * period]
+        if near.size == 0:
+            continue
+        errors.append(near[np.argmin(np.abs(near - following))] - following)
+        starts.append(launch)
+    if not errors:
+        raise MeasureError("no feedback edge lies near a reference edge")
+    return np.asarray(starts), np.asarray(errors)
+
+
+def lock_time(starts, errors, band, after=0.0):
+    """Time from 'after' to the launch after which every error stays inside band."""
+    starts = np.asarray(starts, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if starts.size == 0 or starts.shape != errors.shape:
+        raise MeasureError("no loop cycles to judge")
+    outside = np.nonzero(np.abs(errors) > band)[0]
+    if outside.size == 0:
+        return starts[0] - after
+    if outside[-1] == errors.size - 1:
+        raise MeasureError("the loop is still outside the band at the last cycle")
+    return starts[outside[-1] + 1] - after
+
+
+def overshoot(errors, final):
+    """Largest swing past the final error, as a share of the first error's distance from it."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < 2:
+        raise MeasureError("too few cycles")
+    start = errors[0] - final
+    if start == 0:
+        return 0.0
+    past = -(errors - final) * np.sign(start)
+    return max(0.0, past.max()) / abs(start)
+
+
+# -----------------------------------------------------------------------------
+# Decode
+# -----------------------------------------------------------------------------
+def word(counter, taps):
+    """The 13-bit word from the captured counter and taps 1 to 32."""
+    taps = np.asarray(taps)
+    if taps.shape != (TAPS,):
+        raise MeasureError(f"expected {TAPS} taps (1 to {TAPS}), got {taps.size}")
+    if not 0 <= int(counter) < 256:
+        raise MeasureError("the counter holds 8 bits")
+    fine = int(np.count_nonzero(taps))
+    return (TAPS * int(counter) - fine) % (1 << WORD_BITS)
+
+
+def code_error(word_value, ideal_code):
+    """Distance in LSB from a word's bin centre to the ideal real code, across the wrap."""
+    size = 1 << WORD_BITS
+    distance = (word_value - 0.5 - ideal_code) % size
+    return min(distance, size - distance)
+
+
+def bits(levels, threshold):
+    """Logic levels as an integer, bit 0 first."""
+    levels = np.asarray(levels, dtype=float)
+    if not np.all(np.isfinite(levels)):
+        raise MeasureError("a logic level is not a number")
+    return int(sum(1 << index for index, level in enumerate(levels) if level > threshold))
+
+
+# -----------------------------------------------------------------------------
+# Power
+# -----------------------------------------------------------------------------
+def mean_power(time, current, volts, start, stop):
+    """Mean power drawn between start and stop; current is positive into the circuit."""
+    time, current = _checked(time, current)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError("the power window lies outside the waveform")
+    inside = (time > start) & (time < stop)
+    edge = np.interp([start, stop], time, current)
+    window_time = np.concatenate(([start], time[inside], [stop]))
+    window_current = np.concatenate(([edge[0]], current[inside], [edge[1]]))
+    charge = np.trapezoid(window_current, window_time)
+    return volts * charge / (stop - start)
+
+
+def event_rate_power(idle_power, busy_power, busy_seconds, events, rate):
+    """Idle power plus the energy of one event at the given event rate."""
+    if events <= 0 or busy_seconds <= 0:
+        raise MeasureError("no events to share the busy energy")
+    energy = (busy_power - idle_power) * busy_seconds / events
+    return idle_power + energy * rate
