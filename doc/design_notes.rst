@@ -54,6 +54,21 @@ which were run on the schematic at the corners given and are not part of CI.
    VCTRL. It recovers as the phase error shrinks. No fix yet; it only slows
    acquisition.
 
+1.8 Loop slewing through the flat top of the control range
+   From reset at VDD the loop took about 200 ns to bring VCTRL down to 1.1 V,
+   because above 1.0 V the line delay hardly moves with VCTRL. With the first
+   1 pF loop capacitor it then overshot by 600 ps (15 %), since the bias rails
+   lag VCTRL by a few cycles. The capacitor is now about 2 pF: the loop run
+   from reset at typical settles within 25 ps at about 420 ns after release,
+   with 97 ps (6 %) of overshoot.
+
+1.9 Reset to the pump's PMOS diode
+   To skip the flat top, the reset switch was moved from VDD to the pump's
+   PMOS diode node, taken to sit one |Vgs| below VDD near 1.1 V. That node
+   sits at 0.68 V at typical, because the long PMOS runs in weak inversion
+   with a threshold near 1 V, so the loop started slower than one period and
+   rang. The reset is back at VDD.
+
 2 Column control and front end
 ------------------------------
 

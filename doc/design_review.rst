@@ -69,8 +69,8 @@ last column, and its gap stands in ``signoff/pending``.
      - At inverter sizes a stage has about 4 % delay sigma, and the
        boundary bin fails the DNL row in half of the 8-sample runs.
      - Starving devices of at least 2.5 um² (NMOS) and 8 um² (PMOS).
-     - ``dnl`` row, 8 samples at slow, in CI. The 30-sample segment Monte
-       Carlo is the make target ``segment-mc``.
+     - ``dnl`` row, 8 samples at slow, in CI. The 30-sample Monte Carlo of
+       a 4-cell segment is not a recorded make target yet.
    * - DR7
      - high
      - A reset released inside the start-up mask's recovery window pairs

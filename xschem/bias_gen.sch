@@ -41,13 +41,14 @@ T {About 0.5 kOhm only. More degeneration
 caps the current at VCTRL = VDD and
 the line misses its maximum-bias delay} 60 -20 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/res_high_po.sym} -200 -120 0 0 {name=R2 W=0.35 L=150 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -200 -120 0 0 {name=R2 W=0.35 L=90 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -200 -150 0 0 {name=l12 lab=VBP}
 C {lab_pin.sym} -200 -90 0 0 {name=l13 lab=VSS}
 C {lab_pin.sym} -220 -120 0 0 {name=l14 lab=VSS}
-T {Floor, about 150 kOhm.
-Keeps the line running
-below VCTRL 0.5 V} -400 -60 0 0 0.2 0.2 {}
+T {Floor, about 90 kOhm. Below 10 ns
+of line delay at ss, -20 C, so the
+replica passes the clock at any VCTRL.
+Still 5.6 ns at ff, 1.9 V, -20 C} -400 -60 0 0 0.2 0.2 {}
 
 T {Mirror into VBN} 360 -400 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -260 0 0 {name=M3 W=6 L=0.44 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}

@@ -114,12 +114,11 @@ feedthrough of UPB and DN on VCTRL} 260 -530 0 0 0.2 0.2 {}
 T {Reset and loop filter} 600 -860 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 640 -760 0 0 {name=MRS W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -760 0 0 {name=l52 lab=RST_N}
-C {lab_pin.sym} 660 -790 0 0 {name=l53 lab=PDIO}
+C {lab_pin.sym} 660 -790 0 0 {name=l53 lab=VDD}
 C {lab_pin.sym} 660 -730 0 0 {name=l54 lab=VCTRL}
 C {lab_pin.sym} 660 -760 0 0 {name=l55 lab=VDD}
-T {reset pulls VCTRL to the PMOS diode, the top of
-the useful range, so the loop starts near minimum delay
-without slewing through the flat part above it} 700 -780 0 0 0.2 0.2 {}
+T {pulls VCTRL from 0 V to within 50 mV
+of VDD (minimum delay) in 7 ns or less} 700 -780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 660 -600 0 0 {name=CL W=31 L=31 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 660 -630 0 0 {name=l56 lab=VCTRL}
 C {lab_pin.sym} 660 -570 0 0 {name=l57 lab=VSS}

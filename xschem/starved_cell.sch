@@ -96,8 +96,9 @@ C {lab_pin.sym} 680 0 0 0 {name=l33 lab=RESET}
 C {lab_pin.sym} 720 -30 0 0 {name=l34 lab=OUT}
 C {lab_pin.sym} 720 0 0 0 {name=l35 lab=VSS}
 C {lab_pin.sym} 720 30 0 0 {name=l36 lab=VSS}
-T {Pulls OUT low against the starved
-header, which is the only fight and
-ends one stage later when X rises.
-A series reset PMOS slowed the launch
-edge too much at the slow corner} 760 -20 0 0 0.2 0.2 {}
+T {Ratioed: pulls OUT low against the
+starved header until X rises one stage
+later. A series reset PMOS in the pull-up
+cost too much launch delay at ss, 1.7 V.
+At VCTRL = VDD it loses the fight and the
+line clears by ripple in about 1.7 ns} 760 -20 0 0 0.2 0.2 {}
