@@ -35,9 +35,86 @@ voltages (VBN, VBP) reach the column. No figure is trimmed or calibrated.
 
 ## 1 Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no layout is drawn yet), from the
+clean-clone CI run of this stage's sign-off configuration (`signoff run
+signoff/tdc_column.toml`: benches `column`, `dnl` and `cp_buffer`). Rows that
+are not met stand in `signoff/pending` with their reasons.
 
-## 2 Use
+| Row | Limit | typical | slow | slow_cold | fast | Status |
+|---|---|---|---|---|---|---|
+| Whole column at typical, worst decode error (function_typical) | ≤ 1 LSB | 0.196 | | | | met |
+| Whole column, worst decode error | ≤ 1 LSB | 0.196 | 4.20 | 1.79 | FAST_DECODE | open |
+| Whole column, events decoded of 32 | 32 | 32 | 32 ¹ | 32 ¹ | FAST_EVENTS | open |
+| Words with no STOP (project row) | 0 | 0 | 0 ¹ | 0 ¹ | FAST_SPURIOUS | open |
+| Column span, tap 0 to tap 32 | 3975 to 4025 ps | 4015 | 3378 ¹ | 3557 ¹ | FAST_SPAN | open |
+| DLL static phase error | ≤ 15 ps | 17.2 | 23.1 | 40.2 | FAST_PHASE | open |
+| Lock from reset | ≤ 1000 ns | 644 | not settled | not settled | FAST_LOCK | open |
+| Locked replica delay | 0.9 to 1.1 periods | 1.004 | 1.006 ¹ | 1.010 ¹ | FAST_PERIODS | open |
+| Power at 1 MS/s | ≤ 1.5 mW | 1.20 | | | | met |
+| DNL, 8 mismatch samples | ≤ 0.75 LSB | | 0.30 | | | met |
+| Missing codes, 8 mismatch samples | 0 | | 0 | | | met |
+| Buffer phase margin | ≥ 60 deg | 76.4 | 78.0 | 74.0 | 75.3 | met |
+| Model span, controller bench and reset, flow | | | | | | not built |
+
+¹ Printed by the bench, which then exits with an error because the loop never
+stays inside its 25 ps lock band, so the sign-off takes no value at that corner.
+
+The power at typical splits into the loop (replica line, detector, pump,
+buffer, bias) 1.05 mW, the clock driver and counter 0.14 mW, the column
+0.014 mW and the front end 0.1 uW. The loop's share is over its 0.85 mW
+budget. Other figures of the same runs: sampler decision offset for a
+rising D 45.8 ps (typical), front-end delay 133 ps (typical), VCTRL at lock
+0.717 V (typical), overshoot 15 % (typical).
+
+CI took CI_TIME on this machine's 8 cores, most of it the four
+whole-column transients (830 ns each).
+
+## 2 Operation
+
+A STOP edge from the SPAD front end clocks the launch flip-flop, whose D is
+the ready flag, so a STOP held high launches once and a STOP while busy is
+ignored. The launch opens the column's kit clock gate at once and reaches the
+line through a pre-delay of about 0.45 ns. Every cell is a non-inverting pair
+of starved inverters, so every tap rises and every sampler sees a rising D.
+The first gated clock edge at which tap 0 is high freezes the 33 taps, the
+counter and a launch-parity bit together. A reset pulse of about 1 ns then
+clears the line and the launch flip-flop, and the gate stays open for one more
+edge, so the samplers idle on a cleared line with tap 0 low.
+
+A sample is taken when its parity differs from the last one taken and tap 0
+is high. The fine count n is the number of taps 1 to 32 that are high, and the
+word is W = (32 C − n) mod 8192, where C is the captured counter. A STOP that
+tap 0 just misses is taken one edge later with n = 32, which gives the same
+word, so the counter boundary needs no special case. The counter changes on
+the falling clock edge.
+
+The loop launches the replica line on every clock edge and compares its tap 0
+and tap 32 monitors in a tri-state detector. RST_N pulls VCTRL to VDD (minimum
+delay). Its release is synchronised on the falling reference edge, and the
+detector then drops its first reference edge, so the loop can only climb to
+one period. A current-steering pump charges a 2 pF MIM capacitor, with a
+unity-gain buffer holding the dump node at VCTRL.
+
+The blocks are listed below with their ports.
+
+| Block | Kind | Ports |
+|---|---|---|
+| starved_cell | xschem | IN OUT RESET VBN VBP VDD VSS |
+| bias_gen | xschem | VCTRL VBN VBP VDD VSS |
+| pfd | xschem, kit cells | REF FB RST_N UP UPB DN DNB VDD VSS |
+| charge_pump | xschem | UP UPB DN DNB RST_N VCTRL DUMP IBUF VDD VSS |
+| cp_buffer | xschem | INP INN OUT IBIAS VDD VSS |
+| spad_frontend | xschem | ANODE STOP VDD VSS |
+| counter | SPICE of kit cells | CLK RST_N CNT0..CNT7 VDD VSS |
+| column_ctrl | SPICE of kit cells | STOP CLK RST_N TAP0_Q LAUNCH GCLK RESET PAR VDD VSS |
+| tdc_line | SPICE | LAUNCH RESET CLK TAP_Q0..TAP_Q32 MON_IN MON_OUT CNT0..CNT7 CNT_Q0..CNT_Q7 PAR PAR_Q VBN VBP VDD VSS |
+| tdc_loop, tdc_column, tdc_top | SPICE | hierarchy with estimated wire loads |
+
+The conversion controller of the architecture (parity selection, popcount,
+merge with the counter) is not built in SystemVerilog yet. The column bench
+applies the same rule to the sampled flip-flop outputs in Python.
+
+## 3 Use
 
 Two commands do everything on a fresh machine of this project's kind, from
 the project's root:
@@ -59,7 +136,7 @@ locked limits in `signoff/tdc_column.limits.toml`. Its last line is the
 verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all
 that failed stands in `signoff/pending`, with its reason.
 
-## 3 Layout of the project
+## 4 Layout of the project
 
 | Folder | Contents |
 |---|---|
