@@ -36,20 +36,20 @@ voltages (VBN, VBP) reach the column. No figure is trimmed or calibrated.
 ## 1 Results
 
 Every figure below is from the schematic (no layout is drawn yet), from the
-clean-clone CI run of this stage's sign-off configuration (`signoff run
-signoff/tdc_column.toml`: benches `column`, `dnl` and `cp_buffer`). Rows that
+clean-clone run of `.ci/run` on commit daeb9f3, which ran `signoff run
+signoff/tdc_column.toml` (benches `column`, `dnl` and `cp_buffer`). Rows that
 are not met stand in `signoff/pending` with their reasons.
 
 | Row | Limit | typical | slow | slow_cold | fast | Status |
 |---|---|---|---|---|---|---|
 | Whole column at typical, worst decode error (function_typical) | ≤ 1 LSB | 0.196 | | | | met |
-| Whole column, worst decode error | ≤ 1 LSB | 0.196 | 4.20 | 1.79 | FAST_DECODE | open |
-| Whole column, events decoded of 32 | 32 | 32 | 32 ¹ | 32 ¹ | FAST_EVENTS | open |
-| Words with no STOP (project row) | 0 | 0 | 0 ¹ | 0 ¹ | FAST_SPURIOUS | open |
-| Column span, tap 0 to tap 32 | 3975 to 4025 ps | 4015 | 3378 ¹ | 3557 ¹ | FAST_SPAN | open |
-| DLL static phase error | ≤ 15 ps | 17.2 | 23.1 | 40.2 | FAST_PHASE | open |
-| Lock from reset | ≤ 1000 ns | 644 | not settled | not settled | FAST_LOCK | open |
-| Locked replica delay | 0.9 to 1.1 periods | 1.004 | 1.006 ¹ | 1.010 ¹ | FAST_PERIODS | open |
+| Whole column, worst decode error | ≤ 1 LSB | 0.196 | 4.20 | 1.79 | — ² | open |
+| Whole column, events decoded of 32 | 32 | 32 | 32 ¹ | 32 ¹ | — ² | open |
+| Words with no STOP (project row) | 0 | 0 | 0 ¹ | 0 ¹ | — ² | open |
+| Column span, tap 0 to tap 32 | 3975 to 4025 ps | 4015 | 3378 ¹ | 3557 ¹ | — ² | open |
+| DLL static phase error | ≤ 15 ps | 17.2 | 23.1 | 40.2 | — ² | open |
+| Lock from reset | ≤ 1000 ns | 644 | not settled | not settled | — ² | open |
+| Locked replica delay | 0.9 to 1.1 periods | 1.004 | 1.006 ¹ | 1.010 ¹ | — ² | open |
 | Power at 1 MS/s | ≤ 1.5 mW | 1.20 | | | | met |
 | DNL, 8 mismatch samples | ≤ 0.75 LSB | | 0.30 | | | met |
 | Missing codes, 8 mismatch samples | 0 | | 0 | | | met |
@@ -58,6 +58,8 @@ are not met stand in `signoff/pending` with their reasons.
 
 ¹ Printed by the bench, which then exits with an error because the loop never
 stays inside its 25 ps lock band, so the sign-off takes no value at that corner.
+² No value: the fast corner's whole-column run reached the bench's 90-minute
+limit before it finished.
 
 The power at typical splits into the loop (replica line, detector, pump,
 buffer, bias) 1.05 mW, the clock driver and counter 0.14 mW, the column
@@ -66,8 +68,9 @@ budget. Other figures of the same runs: sampler decision offset for a
 rising D 45.8 ps (typical), front-end delay 133 ps (typical), VCTRL at lock
 0.717 V (typical), overshoot 15 % (typical).
 
-CI took CI_TIME on this machine's 8 cores, most of it the four
-whole-column transients (830 ns each).
+That CI run took 5404 s on this machine's 8 cores, most of it the four
+whole-column transients of 830 ns each, while other simulations shared the
+machine for its first 45 minutes.
 
 ## 2 Operation
 
