@@ -148,8 +148,8 @@ CHAR_CLOCK = 6e-9
 def characterisation_deck(vctrl, centre=0.0, step=30e-12):
     """Sampler decision instant for a rising D at the tap slew, and front-end delay.
 
-    Each of 41 flip-flops sees its own drive dummy and cell, launched 10 ps
-    apart around one spine edge. The bias comes from bias_gen at the lock's
+    Each of 41 flip-flops sees its own drive dummy and cell, launched one step
+    apart around one spine edge (30 ps coarse, 2 ps fine). The bias comes from bias_gen at the lock's
     VCTRL of the whole run.
     """
     lines = ["* column bench: sampler and front-end characterisation", *includes(), "",
