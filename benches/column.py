@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # =============================================================================
-# column.py  whole column TDC from reset: lock, 32 events, power
+# column.py  whole column TDC: characterisation, lock run, event run
 # =============================================================================
 
 import os
@@ -13,7 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from tdc import measure, raw  # noqa: E402
+from tdc import decode, measure, raw  # noqa: E402
 from tdc.measure import MeasureError  # noqa: E402
 
 # -----------------------------------------------------------------------------
@@ -23,20 +23,27 @@ PERIOD = 4e-9
 LSB = PERIOD / 32
 EDGE = 100e-12              # source edges, 0 to 100 %
 CLOCK_START = 2e-9          # first rising clock edge starts here
-RELEASE = 10e-9             # RST_N released
-FIRST_EVENT_CYCLE = 125     # 500 ns, about 50 ns past lock in the typical loop run
+RELEASE = 10e-9             # LOOP_RST_N (lock run) and RST_N released
+STEP = 20e-12               # print step, which also caps ngspice's step
+
+LOCK_RUN = 420e-9           # settling target 300 ns plus the 100 ns window
+SETTLE_WINDOW = 100e-9
+LOCK_BAND = 0.1 * LSB
+
+FIRST_EVENT_CYCLE = 25      # 100 ns into the event run
 EVENTS = 32
-IDLE_CYCLES = 12
-LOCK_BAND = 0.2 * LSB       # settled when every later cycle is inside this
+PAIR_CODES = (28, 4)        # back to back on consecutive edges, 7 ns apart
+IDLE_CYCLES = 15
 EVENT_RATE = 1e6
 
 # Conversion latency: STOP pin to the equivalent clock-pin instant, one
-# constant for every corner. It holds the launch path, the line's drive
-# dummy and the sampler's decision offset, less the clock driver and spine.
-LATENCY = 0.43e-9
+# constant for every corner (column_ctrl block bench at eight corners).
+LATENCY = 1.005e-9
 
 SOURCE_OHMS = 50            # clock and reset sources
 VBD = 10.0                  # SPAD breakdown in the bench model
+SWEEP_VCTRL = np.array([0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.2, 1.4, 1.8])
+DELAY_RUN = 10e-9           # delays past about 8 ns read as no edge
 
 CORNER = os.environ.get("SIGNOFF_CORNER", "typical")
 VDD = float(os.environ.get("SIGNOFF_VDD", "1.8"))
@@ -46,6 +53,8 @@ FOLDER = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "column" / CORNER))
 
 HIERARCHY = [ROOT / "spice" / name for name in ("tdc_loop.spice", "tdc_column.spice", "tdc_top.spice")]
 SPAD_MODEL = ROOT / "benches" / "models" / "spad.spice"
+LOOP = "xtop.xloop"
+COLUMN = "xtop.xcolumn"
 
 
 def clock_edge(cycle):
@@ -54,16 +63,20 @@ def clock_edge(cycle):
 
 
 def event_cycles():
-    return [FIRST_EVENT_CYCLE + 2 * index for index in range(EVENTS)]
+    """Capture edge of each mid-bin event, then the back-to-back pair."""
+    spaced = [FIRST_EVENT_CYCLE + 2 * index for index in range(EVENTS)]
+    pair = spaced[-1] + 3
+    return spaced, [pair, pair + 1]
 
 
 def stop_target(cycle, fine):
-    """STOP time that puts the event in the middle of fine code 'fine' at edge 'cycle'."""
+    """STOP pin time that puts the event in the middle of fine code 'fine' at edge 'cycle'."""
     return clock_edge(cycle) - LATENCY - (fine + 0.5) * LSB
 
 
-def end_time():
-    return clock_edge(event_cycles()[-1] + 2 + IDLE_CYCLES) + PERIOD / 2
+def event_run_end():
+    _, pair = event_cycles()
+    return clock_edge(pair[-1] + IDLE_CYCLES) + PERIOD / 2
 
 
 # -----------------------------------------------------------------------------
@@ -83,7 +96,7 @@ def pwl(points):
 
 def photon_source(times):
     points = [(0.0, 0.0)]
-    for start in times:
+    for start in sorted(times):
         points += [(start, 0.0), (start + 20e-12, VDD), (start + 220e-12, VDD), (start + 240e-12, 0.0)]
     return pwl(points)
 
@@ -92,19 +105,11 @@ TAP_PORTS = " ".join(f"tap_q{index}" for index in range(33))
 CNT_Q_PORTS = " ".join(f"cnt_q{index}" for index in range(8))
 
 
-def whole_deck(photons):
-    """The whole IP from reset, with the bench's SPAD behind the front end."""
+def top_deck(title, photons, loop_reset, column_reset, end, saves, initial=()):
+    """The whole IP with the bench's SPAD behind the front end."""
     clock = f"pulse(0 {VDD} {CLOCK_START} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})"
-    reset = pwl([(0.0, 0.0), (RELEASE, 0.0), (RELEASE + EDGE, VDD)])
-    saves = ["v(clk)", "v(rst_n)", "v(anode)", "v(xtop.xcolumn.stop)", "v(xtop.xloop.vctrl)",
-             "v(xtop.xloop.mon_in)", "v(xtop.xloop.mon_out)", "v(xtop.xcolumn.xline.tap0)",
-             "v(xtop.xcolumn.xline.tap32)", "v(xtop.xcolumn.xline.ck0)", "v(xtop.xcolumn.xline.ck32)",
-             "v(tap_q0)", "v(par_q)", "i(vloop)", "i(vclk)", "i(vcol)", "i(vfe)"]
-    saves += [f"v(tap_q{index})" for index in range(1, 33)]
-    saves += [f"v(cnt_q{index})" for index in range(8)]
-    saves += [f"v(xtop.cnt{index})" for index in range(8)]
     return "\n".join([
-        "* column bench: whole IP from reset",
+        f"* column bench: {title}",
         *includes(),
         "",
         "* supplies, one a share",
@@ -113,12 +118,15 @@ def whole_deck(photons):
         "vcol vdd_col 0 {vdd}",
         "vfe vdd_fe 0 {vdd}",
         "",
-        "* clock and reset through a real source impedance",
+        "* clock and resets through a real source impedance",
         f"vclk_src clk_src 0 {clock}",
         f"rclk clk_src clk {SOURCE_OHMS}",
-        f"vrst_src rst_src 0 {reset}",
+        f"vlrst_src lrst_src 0 {pwl(loop_reset)}",
+        f"rlrst lrst_src loop_rst_n {SOURCE_OHMS}",
+        f"vrst_src rst_src 0 {pwl(column_reset)}",
         f"rrst rst_src rst_n {SOURCE_OHMS}",
         "cpad_clk clk 0 50f",
+        "cpad_lrst loop_rst_n 0 50f",
         "cpad_rst rst_n 0 50f",
         "",
         "* SPAD: cathode at breakdown plus excess bias",
@@ -126,31 +134,73 @@ def whole_deck(photons):
         f"vphoton photon 0 {photon_source(photons)}",
         f"xspad cathode anode photon spad vbd={VBD}",
         "",
-        f"xtop clk rst_n anode {TAP_PORTS} {CNT_Q_PORTS} par_q vdd_loop vdd_clk vdd_col vdd_fe 0 tdc_top",
+        f"xtop clk loop_rst_n rst_n anode {TAP_PORTS} {CNT_Q_PORTS} par_q vdd_loop vdd_clk vdd_col vdd_fe 0 tdc_top",
+        *initial,
         "",
-        ".option klu",
-        f".tran 20p {end_time():.6e}",
+        ".option klu bypass=1",
+        f".tran {STEP:.3e} {end:.6e}",
         ".save " + " ".join(saves),
         ".control",
         "set num_threads=1",
         "run",
-        "write whole.raw",
+        f"write {title.split()[0]}.raw",
         ".endc",
         ".end",
         "",
     ])
 
 
+LOOP_SAVES = ["v(clk)", f"v({LOOP}.mon_in)", f"v({LOOP}.mon_out)", f"v({LOOP}.vctrl)"]
+
+
+def lock_deck():
+    """From LOOP_RST_N with no STOP, until settled and 100 ns more."""
+    reset = [(0.0, 0.0), (RELEASE, 0.0), (RELEASE + EDGE, VDD)]
+    return top_deck("lock run from reset", [], reset, reset, RELEASE + LOCK_RUN, LOOP_SAVES)
+
+
+def event_deck(photons, vctrl):
+    """From a near-lock start with LOOP_RST_N inactive, the column's RST_N pulsed."""
+    high = [(0.0, VDD)]
+    column_reset = [(0.0, 0.0), (RELEASE, 0.0), (RELEASE + EDGE, VDD)]
+    saves = LOOP_SAVES + [
+        f"v({COLUMN}.stop)", f"v({COLUMN}.xline.tap0)", f"v({COLUMN}.xline.tap32)", f"v({COLUMN}.xline.ck0)",
+        "v(par_q)", "i(vloop)", "i(vclk)", "i(vcol)", "i(vfe)"]
+    saves += [f"v(tap_q{index})" for index in range(33)]
+    saves += [f"v(cnt_q{index})" for index in range(8)]
+    saves += [f"v(xtop.cnt{index})" for index in range(8)]
+    # the detector's start-up mask has already run, so it starts armed
+    detector = f"{LOOP}.xpfd"
+    initial = [f".ic v({LOOP}.vctrl)={vctrl:.4f} v({LOOP}.xpump.vz)={vctrl:.4f}",
+               f".ic v({detector}.s1)={VDD} v({detector}.s2)={VDD} v({detector}.arm)={VDD} v({detector}.armn)=0"]
+    return top_deck("event run near lock", photons, high, column_reset, event_run_end(), saves, initial)
+
+
+def delay_deck():
+    """Replica line delay, tap 0 to tap 32, against VCTRL through bias_gen."""
+    lines = ["* column bench: line delay against VCTRL", *includes(), "",
+             "vdd vdd 0 {vdd}", "vctrl vctrl 0 1.0", "xbias vctrl vbn vbp vdd 0 bias_gen",
+             f"vck ck_src 0 pwl(0 0 1n 0 {1e-9 + EDGE:.4e} {VDD})", f"rck ck_src ck {SOURCE_OHMS}",
+             "xline ck 0 0 " + " ".join(f"q{index}" for index in range(33)) + " mon_in mon_out"
+             + " 0" * 8 + " " + " ".join(f"c{index}" for index in range(8)) + " 0 par vbn vbp vdd 0 tdc_line",
+             "", ".option klu bypass=1", ".control", "set num_threads=1"]
+    for index, vctrl in enumerate(SWEEP_VCTRL):
+        lines += [f"alter vctrl dc={vctrl}", f"tran {STEP:.3e} {DELAY_RUN:.3e}",
+                  f"write delay{index}.raw v(xline.tap0) v(xline.tap32)"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
 SWEEP = np.arange(-20, 21)              # 41 samplers, launched one step apart
 CHAR_CLOCK = 6e-9
 
 
-def characterisation_deck(vctrl, centre=0.0, step=30e-12):
+def sampler_deck(vctrl, centre=0.0, step=30e-12):
     """Sampler decision instant for a rising D at the tap slew, and front-end delay.
 
     Each of 41 flip-flops sees its own drive dummy and cell, launched one step
-    apart around one spine edge (30 ps coarse, 2 ps fine). The bias comes from bias_gen at the lock's
-    VCTRL of the whole run.
+    apart around one spine edge (30 ps coarse, 2 ps fine), biased from
+    bias_gen at the near-lock VCTRL.
     """
     lines = ["* column bench: sampler and front-end characterisation", *includes(), "",
              "vdd vdd 0 {vdd}", f"vctrl vctrl 0 {vctrl:.5f}", "xbias vctrl vbn vbp vdd 0 bias_gen", "",
@@ -178,23 +228,51 @@ def characterisation_deck(vctrl, centre=0.0, step=30e-12):
     return "\n".join(lines)
 
 
-def simulate(name, text):
+# -----------------------------------------------------------------------------
+# Runs
+# -----------------------------------------------------------------------------
+def start(name, text):
     deck = FOLDER / f"{name}.sp"
     deck.write_text(text)
-    log = FOLDER / f"{name}.log"
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=FOLDER, stdout=handle, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
+    handle = open(FOLDER / f"{name}.log", "w")
+    process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=FOLDER, stdout=handle, stderr=subprocess.STDOUT)
+    return name, process, handle
+
+
+def finish(run):
+    """Wait for a run; its log text, or an error for a failed simulation."""
+    name, process, handle = run
+    code = process.wait()
+    handle.close()
+    text = (FOLDER / f"{name}.log").read_text(errors="replace")
     bad = [line for line in text.split("\n") if line.lower().startswith(("error", "fatal")) or "aborted" in line
            or "Timestep too small" in line]
-    if done.returncode != 0 or bad:
-        raise MeasureError(f"ngspice failed on {deck}: {(bad or ['exit code %d' % done.returncode])[0]}")
+    if code != 0 or bad:
+        raise MeasureError(f"ngspice failed on {name}.sp: {(bad or ['exit code %d' % code])[0]}")
+    return text
+
+
+def simulate(name, text):
+    finish(start(name, text))
     return raw.read(FOLDER / f"{name}.raw")
 
 
 # -----------------------------------------------------------------------------
-# Figures
+# Characterisation
 # -----------------------------------------------------------------------------
+def line_delays():
+    """VCTRL and line delay of each point of the sweep; NaN where tap 32 never rose."""
+    points = []
+    for index, vctrl in enumerate(SWEEP_VCTRL):
+        vectors = raw.read(FOLDER / f"delay{index}.raw")
+        start = rising(vectors, "v(xline.tap0)")
+        end = rising(vectors, "v(xline.tap32)")
+        if start.size != 1:
+            raise MeasureError(f"tap 0 of the delay sweep did not rise once at VCTRL {vctrl} V")
+        points.append((vctrl, end[0] - start[0] if end.size else np.nan))
+    return np.array(points)
+
+
 def rising(vectors, name, level=None):
     return measure.crossings(vectors["time"], vectors[name], VDD / 2 if level is None else level, "rise")
 
@@ -226,9 +304,7 @@ def launch_for_flip(vectors, step):
     clock = clock[clock > CHAR_CLOCK - 1e-9][0]
     offset = decision_offset(vectors)
     lead = np.array([clock - rising(vectors, f"v(d{index})")[0] for index in range(SWEEP.size)])
-    shifts = SWEEP * step
-    # lead falls one for one as the launch moves later
-    return float(offset - np.mean(lead + shifts))
+    return float(offset - np.mean(lead + SWEEP * step))
 
 
 def front_end_delay(vectors):
@@ -239,29 +315,9 @@ def front_end_delay(vectors):
     return stop[0] - photon[0]
 
 
-def counter_at(vectors, prefix, when):
-    levels = [measure.level_at(vectors["time"], vectors[f"v({prefix}{bit})"], when)[0] for bit in range(8)]
-    return measure.bits(levels, VDD / 2)
-
-
-def decode(vectors, clock_edges):
-    """The conversion controller's rule: a new parity with tap 0 high is an event."""
-    time = vectors["time"]
-    words, last_parity = [], 0
-    for edge in clock_edges:
-        when = edge + 0.75 * PERIOD
-        if when > time[-1]:
-            break
-        tap0 = measure.level_at(time, vectors["v(tap_q0)"], when)[0] > VDD / 2
-        parity = int(measure.level_at(time, vectors["v(par_q)"], when)[0] > VDD / 2)
-        if tap0 and parity != last_parity:
-            taps = [measure.level_at(time, vectors[f"v(tap_q{i})"], when)[0] > VDD / 2 for i in range(1, 33)]
-            counter = counter_at(vectors, "cnt_q", when)
-            words.append((edge, measure.word(counter, np.array(taps, dtype=int))))
-            last_parity = parity
-    return words
-
-
+# -----------------------------------------------------------------------------
+# Figures
+# -----------------------------------------------------------------------------
 class Figures:
     """Prints figures as they come; a group that can't be measured is kept as an error."""
 
@@ -271,91 +327,150 @@ class Figures:
     def group(self, name, function):
         try:
             for figure, value in function():
-                print(f"{figure} = {value}")
+                print(f"{figure} = {value}", flush=True)
         except MeasureError as error:
             self.failures.append(f"{name}: {error}")
 
 
-def loop_figures(vectors):
-    ref = rising(vectors, "v(xtop.xloop.mon_in)")
-    fb = rising(vectors, "v(xtop.xloop.mon_out)")
-    starts, errors = measure.cycle_errors(ref[ref > RELEASE], fb, PERIOD)
-    settled = starts > clock_edge(event_cycles()[-1] + 2)
-    if np.count_nonzero(settled) < 4:
-        raise MeasureError("too few settled loop cycles in the idle window")
-    phase_error = np.mean(errors[settled])
-    own_delay = []
-    for launch in ref[ref > clock_edge(event_cycles()[-1] + 2)]:
+def loop_cycles(vectors, after):
+    ref = rising(vectors, f"v({LOOP}.mon_in)")
+    fb = rising(vectors, f"v({LOOP}.mon_out)")
+    return measure.cycle_errors(ref[ref > after], fb, PERIOD)
+
+
+def replica_delays(vectors, since, until):
+    """Tap 0 to tap 32 of the replica for launches between two times."""
+    ref = rising(vectors, f"v({LOOP}.mon_in)")
+    fb = rising(vectors, f"v({LOOP}.mon_out)")
+    delays = []
+    for launch in ref[(ref > since) & (ref < until)]:
         late = fb[(fb > launch + PERIOD / 2) & (fb < launch + 1.5 * PERIOD)]
         if late.size:
-            own_delay.append(late[0] - launch)
-    if not own_delay:
-        raise MeasureError("no replica delay in the idle window")
-    vctrl = np.mean(measure.level_at(vectors["time"], vectors["v(xtop.xloop.vctrl)"], starts[settled]))
+            delays.append(late[0] - launch)
+    if not delays:
+        raise MeasureError("no replica delay in the window")
+    return np.array(delays)
+
+
+def lock_figures(vectors):
+    end = vectors["time"][-1]
+    starts, errors = loop_cycles(vectors, RELEASE)
+    settled, lock, reached = measure.settled_lock(starts, errors, LOCK_BAND, SETTLE_WINDOW, RELEASE, end)
+    window = starts >= end - SETTLE_WINDOW
+    vctrl = np.mean(measure.level_at(vectors["time"], vectors[f"v({LOOP}.vctrl)"], starts[window]))
+    first = replica_delays(vectors, RELEASE, RELEASE + 3 * PERIOD)[0]
     yield "vctrl_lock_v", f"{vctrl:.4f}"
-    yield "phase_error_ps", f"{abs(phase_error) * 1e12:.2f}"
-    yield "phase_error_signed_ps", f"{phase_error * 1e12:.2f}"
-    yield "lock_periods", f"{np.mean(own_delay) / PERIOD:.4f}"
-    yield "overshoot_pct", f"{measure.overshoot(errors, phase_error) * 100:.1f}"
-    yield "lock_ns", f"{measure.lock_time(starts, errors, LOCK_BAND, after=RELEASE) * 1e9:.2f}"
+    yield "start_periods", f"{first / PERIOD:.4f}"
+    yield "phase_error_ps", f"{abs(settled) * 1e12:.2f}"
+    yield "phase_error_signed_ps", f"{settled * 1e12:.2f}"
+    yield "lock_periods", f"{np.mean(replica_delays(vectors, end - SETTLE_WINDOW, end)) / PERIOD:.4f}"
+    yield "overshoot_pct", f"{measure.overshoot(errors, settled) * 100:.1f}"
+    yield "lock_reached", int(reached)
+    yield "lock_ns", f"{lock * 1e9:.2f}"
+
+
+def activity_figures(vectors, first_stop):
+    """The replica's error before, during and after the column's events (shared bias rails)."""
+    spaced, pair = event_cycles()
+    starts, errors = loop_cycles(vectors, RELEASE)
+    before = (starts > first_stop - 10 * PERIOD) & (starts < first_stop - PERIOD)
+    during = (starts > clock_edge(spaced[0])) & (starts < clock_edge(spaced[-1]))
+    after = starts > clock_edge(pair[-1] + IDLE_CYCLES - 8)
+    if min(np.count_nonzero(before), np.count_nonzero(during), np.count_nonzero(after)) < 4:
+        raise MeasureError("too few loop cycles before, during or after the events")
+    quiet = np.mean(errors[before])
+    busy = np.mean(errors[during])
+    outside = np.nonzero((np.abs(errors - quiet) > LOCK_BAND) & (starts < first_stop))[0]
+    settled_at = starts[outside[-1] + 1] if outside.size else RELEASE
+    yield "event_settle_margin_ns", f"{(first_stop - settled_at) * 1e9:.1f}"
+    yield "phase_error_before_events_ps", f"{quiet * 1e12:.2f}"
+    yield "phase_error_during_events_ps", f"{busy * 1e12:.2f}"
+    yield "phase_error_after_events_ps", f"{np.mean(errors[after]) * 1e12:.2f}"
+    yield "activity_shift_ps", f"{(busy - quiet) * 1e12:.2f}"
+
+
+def captured_samples(vectors, edges):
+    """What the conversion controller sees three quarters of a period after each edge."""
+    time = vectors["time"]
+    samples, undecided = [], 0
+    for edge in edges:
+        when = edge + 0.75 * PERIOD
+        if when > time[-1]:
+            break
+        levels = [measure.level_at(time, vectors[f"v(tap_q{index})"], when)[0] for index in range(33)]
+        counter = [measure.level_at(time, vectors[f"v(cnt_q{bit})"], when)[0] for bit in range(8)]
+        parity = measure.level_at(time, vectors["v(par_q)"], when)[0]
+        try:
+            taps = decode.logic(levels, VDD)
+            count = decode.integer(decode.logic(counter, VDD))
+            parity = int(decode.logic([parity], VDD)[0])
+        except MeasureError:
+            undecided += 1
+            continue
+        samples.append((edge, bool(taps[0]), parity, count, taps[1:]))
+    return samples, undecided
 
 
 def event_figures(vectors, offset):
-    time = vectors["time"]
-    stop_times = rising(vectors, "v(xtop.xcolumn.stop)")
-    tap0 = rising(vectors, "v(xtop.xcolumn.xline.tap0)")
-    tap32 = rising(vectors, "v(xtop.xcolumn.xline.tap32)")
-    pin = rising(vectors, "v(xtop.xcolumn.xline.ck0)")
+    spaced, pair = event_cycles()
+    stop_times = rising(vectors, f"v({COLUMN}.stop)")
+    tap0 = rising(vectors, f"v({COLUMN}.xline.tap0)")
+    tap32 = rising(vectors, f"v({COLUMN}.xline.tap32)")
+    pin = rising(vectors, f"v({COLUMN}.xline.ck0)")
     clock_pin = rising(vectors, "v(clk)")
-    words = decode(vectors, clock_pin[clock_pin > RELEASE])
-    reference = clock_pin[clock_pin > RELEASE + 8 * PERIOD][0]
-    base_count = counter_at(vectors, "xtop.cnt", reference)
+    edges = clock_pin[clock_pin > RELEASE + 2 * PERIOD]
+    samples, undecided = captured_samples(vectors, edges)
+    events = decode.select_events(samples)
 
-    errors_stop, errors_tap, matched, spurious = [], [], 0, 0
-    previous = RELEASE
-    for edge, value in words:
-        window = stop_times[(stop_times > previous) & (stop_times < edge)]
-        previous = edge
-        if window.size == 0:
-            spurious += 1
-            continue
-        stop = window[-1]
-        matched += 1
-        counter = (base_count + round((edge - reference) / PERIOD)) % 256
-        ideal = 32 * counter - (edge - stop - LATENCY) / LSB
-        errors_stop.append(measure.code_error(value, ideal % 8192))
-        launch = tap0[(tap0 > stop) & (tap0 < edge)]
+    # the loop's own counter, read once where it is stable
+    reference = edges[0]
+    levels = [measure.level_at(vectors["time"], vectors[f"v(xtop.cnt{bit})"], reference)[0] for bit in range(8)]
+    base = decode.integer(decode.logic(levels, VDD))
+    counters = [decode.counter_at(base, reference, edge, PERIOD) for edge, _ in events]
+    errors, spurious, missed = decode.score(events, stop_times, counters, LATENCY, LSB, after=RELEASE)
+
+    # the same words against tap 0 and the measured sampler offset
+    tap_errors = []
+    for (edge, value), counter in zip(events, counters):
+        launch = tap0[tap0 < edge]
         capture = pin[(pin > edge) & (pin < edge + PERIOD / 2)]
         if launch.size and capture.size and offset is not None:
-            errors_tap.append(measure.code_error(value, (32 * counter - (capture[0] - launch[-1] - offset) / LSB) % 8192))
+            ideal = (32 * counter - (capture[0] - launch[-1] - offset) / LSB) % 8192
+            tap_errors.append(decode.code_error(value, ideal))
 
-    spans = [after[0] - start for start in tap0
-             if (after := tap32[(tap32 > start) & (tap32 < start + 1.25 * PERIOD)]).size]
+    mid_bin = [edge for edge, _ in events if any(abs(edge - clock_edge(cycle)) < PERIOD / 4 for cycle in spaced)]
+    pair_taken = [edge for edge, _ in events if any(abs(edge - clock_edge(cycle)) < PERIOD / 4 for cycle in pair)]
+    spans = [after[0] - launch for launch in tap0
+             if (after := tap32[(tap32 > launch) & (tap32 < launch + 1.25 * PERIOD)]).size]
     yield "stops_seen", stop_times.size
-    yield "decoded_events", matched
+    yield "undecided_samples", undecided
+    yield "decoded_events", len(mid_bin)
+    yield "pair_events", len(pair_taken)
+    yield "missed_stops", missed
     yield "spurious_events", spurious
     if spans:
         yield "span_ps", f"{measure.worst_span(spans, PERIOD) * 1e12:.1f}"
+        yield "span_mean_ps", f"{np.mean(spans) * 1e12:.1f}"
         yield "spans_measured", len(spans)
-    if errors_tap:
-        yield "tap0_decode_error_lsb", f"{max(errors_tap):.3f}"
-    if not errors_stop:
+    if tap_errors:
+        yield "tap0_decode_error_lsb", f"{max(tap_errors):.3f}"
+    if errors.size == 0:
         raise MeasureError("no event was decoded")
-    yield "decode_error_lsb", f"{max(errors_stop):.3f}"
-    yield "decode_error_mean_lsb", f"{np.mean(errors_stop):.3f}"
+    yield "decode_error_lsb", f"{errors.max():.3f}"
+    yield "decode_error_mean_lsb", f"{errors.mean():.3f}"
     if not spans:
         raise MeasureError("no event let tap 32 rise before the reset")
 
 
 def power_figures(vectors):
+    spaced, pair = event_cycles()
     time = vectors["time"]
-    idle_from, idle_to = clock_edge(event_cycles()[-1] + 4), clock_edge(event_cycles()[-1] + 2 + IDLE_CYCLES)
-    busy_from, busy_to = clock_edge(event_cycles()[0] - 1), clock_edge(event_cycles()[-1] + 2)
+    idle_from, idle_to = clock_edge(pair[-1] + 4), clock_edge(pair[-1] + IDLE_CYCLES)
+    busy_from, busy_to = clock_edge(spaced[0] - 1), clock_edge(spaced[-1] + 1)
     total = 0.0
     for name, source in (("loop", "i(vloop)"), ("clock", "i(vclk)"), ("column", "i(vcol)"), ("front_end", "i(vfe)")):
-        current = -vectors[source]
-        idle = measure.mean_power(time, current, VDD, idle_from, idle_to)
-        busy = measure.mean_power(time, current, VDD, busy_from, busy_to)
+        idle = measure.supply_power(time, vectors[source], VDD, idle_from, idle_to)
+        busy = measure.supply_power(time, vectors[source], VDD, busy_from, busy_to)
         share = measure.event_rate_power(idle, busy, busy_to - busy_from, EVENTS, EVENT_RATE)
         total += share
         yield f"power_{name}_mw", f"{share * 1e3:.4f}"
@@ -366,30 +481,48 @@ def main():
     FOLDER.mkdir(parents=True, exist_ok=True)
     figures = Figures()
 
-    # front-end delay first, so the photons can be placed for mid-bin STOPs
-    first = simulate("char", characterisation_deck(0.9 * VDD / 1.8))
-    front = front_end_delay(first)
-    print(f"front_end_delay_ps = {front * 1e12:.1f}")
-    targets = [stop_target(cycle, fine) for fine, cycle in enumerate(event_cycles())]
-    vectors = simulate("whole", whole_deck([target - front for target in targets]))
+    # the lock run needs nothing from the characterisation
+    lock_run = start("lock", lock_deck())
 
-    figures.group("loop", lambda: loop_figures(vectors))
-    settled = vectors["time"] > clock_edge(event_cycles()[-1] + 2)
-    vctrl = float(np.mean(vectors["v(xtop.xloop.vctrl)"][settled]))
-
-    # sampler offset at the bias the loop settled to
-    # a coarse pass finds the flip, a fine pass resolves it to a picosecond
+    # near-lock VCTRL, front-end delay and sampler offset
+    finish(start("delay", delay_deck()))
+    points = line_delays()
+    for vctrl, delay in points[np.isfinite(points[:, 1])]:
+        print(f"line_delay_ps_at_{vctrl * 1000:.0f}mv = {delay * 1e12:.1f}")
+    print(f"line_delay_points_beyond_run = {np.count_nonzero(~np.isfinite(points[:, 1]))}")
+    vctrl = measure.control_for_delay(points[:, 0], points[:, 1], PERIOD)
+    print(f"vctrl_estimate_v = {vctrl:.4f}", flush=True)
+    coarse = simulate("char", sampler_deck(vctrl))
+    front = front_end_delay(coarse)
+    print(f"front_end_delay_ps = {front * 1e12:.1f}", flush=True)
     offset = None
     try:
-        coarse = simulate("char", characterisation_deck(vctrl))
         centre = launch_for_flip(coarse, 30e-12)
-        offset = decision_offset(simulate("char", characterisation_deck(vctrl, centre, 2e-12)))
-        print(f"sampler_offset_ps = {offset * 1e12:.1f}")
+        offset = decision_offset(simulate("char", sampler_deck(vctrl, centre, 2e-12)))
+        print(f"sampler_offset_ps = {offset * 1e12:.1f}", flush=True)
     except MeasureError as error:
         figures.failures.append(f"sampler: {error}")
 
-    figures.group("events", lambda: event_figures(vectors, offset))
-    figures.group("power", lambda: power_figures(vectors))
+    # events from near lock, while the lock run goes on
+    spaced, pair = event_cycles()
+    targets = [stop_target(cycle, fine) for fine, cycle in enumerate(spaced)]
+    targets += [stop_target(cycle, fine) for cycle, fine in zip(pair, PAIR_CODES)]
+    event_run = start("event", event_deck([target - front for target in targets], vctrl))
+
+    failed = []
+    for run in (event_run, lock_run):
+        try:
+            finish(run)
+        except MeasureError as error:
+            failed.append(str(error))
+    if failed:
+        raise MeasureError("; ".join(failed))
+
+    events = raw.read(FOLDER / "event.raw")
+    figures.group("events", lambda: event_figures(events, offset))
+    figures.group("activity", lambda: activity_figures(events, min(targets)))
+    figures.group("power", lambda: power_figures(events))
+    figures.group("loop", lambda: lock_figures(raw.read(FOLDER / "lock.raw")))
     if figures.failures:
         raise MeasureError("; ".join(figures.failures))
 

@@ -27,7 +27,7 @@ rrst rst_src pfd_rst_n 50
 * Loop
 * ---------------------------------------------------------------------------
 xclkdrv clk 0 0 vdd vdd ck sky130_fd_sc_hd__clkbuf_8
-xreplica ck 0 0
+xreplica clk 0 0
 + rq0 rq1 rq2 rq3 rq4 rq5 rq6 rq7 rq8 rq9 rq10 rq11 rq12 rq13 rq14 rq15 rq16
 + rq17 rq18 rq19 rq20 rq21 rq22 rq23 rq24 rq25 rq26 rq27 rq28 rq29 rq30 rq31 rq32
 + mon_in mon_out 0 0 0 0 0 0 0 0 rc0 rc1 rc2 rc3 rc4 rc5 rc6 rc7
@@ -37,7 +37,7 @@ xpump up upb dn dnb vdd vctrl dump ibuf vdd 0 charge_pump
 xbuffer vctrl dump dump ibuf vdd 0 cp_buffer
 xbias vctrl vbn_loop vbp_loop vdd 0 bias_gen
 cw_vctrl vctrl 0 5f
-.ic v(vctrl)='vctrl_start'
+.ic v(vctrl)='vctrl_start' v(xpump.vz)='vctrl_start'
 
 * routes to the column
 rw_vbn vbn_loop vbn 130

@@ -35,11 +35,11 @@ def main():
     log = Path(os.environ.get("SIGNOFF_DIR", ".")) / "run.log"
     if not log.is_file():
         raise MeasureError(f"no deck output at {log}")
-    widths = measure.bin_widths(tap_times(log.read_text(errors="replace")), PERIOD)
-    code_dnl = measure.dnl(widths, PERIOD / 32)
-    print(f"dnl_lsb = {abs(measure.worst(code_dnl)):.4f}")
-    print(f"boundary_dnl_lsb = {code_dnl[-1]:.4f}")
-    print(f"missing_codes = {measure.missing_codes(widths)}")
+    figures = measure.line_linearity(tap_times(log.read_text(errors="replace")), PERIOD)
+    print(f"dnl_lsb = {figures['dnl_lsb']:.4f}")
+    print(f"boundary_dnl_lsb = {figures['boundary_dnl_lsb']:.4f}")
+    print(f"missing_codes = {figures['missing_codes']}")
+    print(f"line_span_ps = {figures['span'] * 1e12:.1f}")
 
 
 if __name__ == "__main__":

@@ -172,3 +172,173 @@ the shortest run that shows it, where the part exists.
        puts in the column's layout.
      - The drawn array will hold the bias mirror with the line.
      - Not built yet: no block is drawn in this stage.
+
+3 Findings of the review of the first transistor cut
+----------------------------------------------------
+
+The first cut, with every block in transistors and converting at typical,
+was reviewed by block runs of the column path and of the detector and pump
+at the locked corners, by a cost measurement of the whole-IP transient and
+by a reading of every file. The table gives each finding with the run that
+now covers it. Figures of those runs are in the design notes and the
+README, each with the run that made it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 6 34 27 28
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, and status
+   * - CR1
+     - high
+     - The conversion latency runs from 334 ps (fast) to 509 ps
+       (slow_cold), so one constant puts mid-bin STOPs a code off at three
+       corners with a perfect loop. The kit delay buffer of the pre-delay
+       moves 288 ps on its own.
+     - The pre-delay is a copy of the loop's clock driver and four starved
+       cells at the head of ``tdc_line``, so it tracks the clock path and
+       the replica carries it too.
+     - Block bench ``ctrl`` (latency and runt margin) at the four locked
+       and four crossed corners, outside CI; ``decode_error_lsb`` of the
+       column bench at every corner in CI.
+   * - CR2
+     - high
+     - Detector and pump balance their charge with FB 10 ps late at
+       typical and 30 ps late at slow_cold, because the PMOS switch pair
+       breaks before it makes.
+     - Make-before-break on both switch pairs, and UP and DN pulses that
+       end together.
+     - Block bench ``pump`` (zero-charge offset against VCTRL) at every
+       corner, outside CI; ``phase_error_ps`` of the column bench in CI and
+       the settled error of each ``dnl`` sample.
+   * - CR3
+     - high
+     - The loop gain and the 25 to 32 ns lag of the bias rails give about
+       15 % overshoot at typical, half the speed at slow_cold, and 200 ns
+       of slewing across the flat top of the control curve.
+     - A resistor in series with the loop capacitor puts a zero on the rail
+       pole, and the bias generator has no flat top up to VDD.
+     - Block benches ``bias`` and ``loop`` outside CI; ``lock_ns`` and
+       ``overshoot_pct`` of the column bench's lock run at every corner in
+       CI.
+   * - CR4
+     - high
+     - Lock was taken within ±25 ps of zero, so a static error above 25 ps
+       voided every row at that corner, and 19 of 32 events came before
+       lock.
+     - Lock is settling within ±0.1 LSB of the settled error, taken over the
+       last 100 ns of a lock run with the column idle. The events run from a
+       near-lock start and the bench prints how long the loop had been
+       settled at the first STOP.
+     - Column bench, every corner, in CI (``lock_ns``,
+       ``event_settle_margin_ns``); known answers in ``test_linearity.py``.
+   * - CR5
+     - medium
+     - The monitor buffers on taps 0 and 32 add 6 to 17 ps to the cells
+       that drive them.
+     - Every tap from 1 to 31 carries a bare gate load equal to a monitor
+       input.
+     - Block bench ``ctrl`` prints the spread of the tap intervals;
+       ``dnl`` row in CI.
+   * - CR6
+     - medium
+     - The 20 ps print step pins ngspice's step, and the replica delay reads
+       1.9 % long against a converged step.
+     - One run of the near-lock event window at a 5 ps step bounds the step
+       error of each figure.
+     - Not run yet (listed in ``signoff/pending``).
+   * - CR7
+     - high
+     - The whole-IP transient costs 6.4 s of CPU a simulated ns, each
+       ngspice holds 2 GB, and the fast corner's 830 ns run hit its limit.
+     - ``bypass=1``, the split column bench (characterisation, then the lock
+       and event runs in parallel, at most two ngspice a bench) and
+       ``signoff run -j 4``, so at most eight ngspice run at once.
+     - CI wall time in the README.
+   * - CR8
+     - medium
+     - Single-line slips of the bench code (latency sign, counter off by
+       one, parity rule, power sign, period or LSB in the DNL, boundary bin,
+       first entry into the lock band) passed every test, and levels,
+       fractional counters and NaN errors were accepted.
+     - Decode, event selection, scoring, DNL figures and lock settling are
+       product code in ``tdc/`` and refuse bad inputs.
+     - ``test_decode.py``, ``test_linearity.py``, ``test_measure.py``, run
+       by ``make test`` and CI.
+   * - CR9
+     - low
+     - Stale or false statements in the README, the design notes and
+       comments; no pin table; ``make test`` failed on a fresh machine.
+     - Corrected; pin table and reset and lock sequence in the README; both
+       make targets install the Python packages.
+     - Reading.
+   * - CR10
+     - high
+     - The column's events reach the replica through the shared VBN and VBP,
+       and the first cut read its static error inside that transient.
+     - The static error comes from the lock run with the column idle. The
+       event run prints the replica's error before, during and after the
+       events and the shift between them.
+     - Column bench at every corner in CI (``activity_shift_ps``).
+
+4 Findings of the review of the revised plan
+--------------------------------------------
+
+One more reading of the revised plan against the specification found the
+cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 6 34 27 28
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, and status
+   * - AR1
+     - high
+     - A reset to about 0.95 V to skip the flat top starts slow_cold at or
+       above one period, so the loop can lock to two.
+     - The reset stays at VDD, the minimum delay, and the flat top is taken
+       out of the bias generator.
+     - ``start_periods`` and ``lock_periods`` of the column bench's lock
+       run at every corner in CI; block bench ``bias`` at the crossed
+       corners.
+   * - AR2
+     - high
+     - One RST_N for the column and the loop makes every column reset pull
+       VCTRL towards VDD.
+     - The loop has its own LOOP_RST_N. The event run holds it inactive and
+       pulses only the column's RST_N.
+     - Column bench event run, every corner, in CI. The one recorded run of
+       reset, lock and events in one transient is not made yet.
+   * - AR3
+     - high
+     - A short lock run cannot measure a lock between its end and 1000 ns.
+     - The lock run lasts 420 ns after release, the settled value comes
+       from its last 100 ns, and a lock not reached by then is printed as
+       the run's length, so the row fails and the bench does not.
+     - Column bench, every corner, in CI.
+   * - AR4
+     - high
+     - Three ngspice a corner at four corners exhaust the 24 GB machine.
+     - At most two ngspice a column bench and ``signoff run -j 4``.
+     - CI wall time in the README.
+   * - AR5
+     - medium
+     - The pre-delay in the replica, the driver copy and 31 dummy loads add
+       about 0.2 mW.
+     - Bare gate loads as dummies; the replica's sampler clocks as measured
+       by the ``ctrl`` block bench.
+     - ``power_mw`` with its split at typical, in CI.
+   * - AR6
+     - medium
+     - At slow the launch path falls 1.2 to 1.3 ns after RESET, longer than
+       the pulse, so a runt relaunch can follow.
+     - The pre-delay cells and the drive dummy are on RESET.
+     - Block bench ``ctrl``; the event run's back-to-back pair at every
+       corner in CI.

@@ -111,7 +111,29 @@ def worst(values):
 
 def missing_codes(widths):
     """Bins of zero or negative width, which no time can reach."""
-    return int(np.sum(np.asarray(widths, dtype=float) <= 0.0))
+    widths = np.asarray(widths, dtype=float)
+    if widths.size == 0 or not np.all(np.isfinite(widths)):
+        raise MeasureError("no bin widths")
+    return int(np.sum(widths <= 0.0))
+
+
+def line_linearity(tap_times, period):
+    """DNL figures of one line from its 33 tap crossing times and the clock period.
+
+    The LSB is one period over 32, never the mean bin, so a line locked to the
+    wrong span shows in the counter-boundary bin.
+    """
+    times = np.asarray(tap_times, dtype=float)
+    if times.size == TAPS + 1 and np.unique(times).size != times.size:
+        raise MeasureError("two taps cross at exactly the same time, which points to a copied value")
+    widths = bin_widths(times, period)
+    code_dnl = dnl(widths, period / TAPS)
+    return {
+        "dnl_lsb": abs(worst(code_dnl)),
+        "boundary_dnl_lsb": code_dnl[-1],
+        "missing_codes": missing_codes(widths),
+        "span": span(times),
+    }
 
 
 def inl_from_histogram(counts):
@@ -128,6 +150,29 @@ def inl_from_histogram(counts):
     code_dnl = counts / counts.mean() - 1.0
     code_inl = np.cumsum(code_dnl) - code_dnl / 2.0
     return code_dnl, code_inl
+
+
+def control_for_delay(control, delay, target):
+    """Control voltage at which a line's delay equals target.
+
+    Interpolates the line's speed (1 / delay), which is close to linear in the
+    starving current. Points with no delay (NaN: the edge never arrived) are
+    left out, and the rest must speed up steadily as the control rises.
+    """
+    control = np.asarray(control, dtype=float)
+    delay = np.asarray(delay, dtype=float)
+    if control.shape != delay.shape or not np.all(np.isfinite(control)):
+        raise MeasureError("control and delay points must pair up")
+    known = np.isfinite(delay)
+    control, delay = control[known], delay[known]
+    if control.size < 2 or np.any(delay <= 0) or not np.all(np.diff(control) > 0):
+        raise MeasureError("two or more positive delays at rising control values are needed")
+    speed = 1.0 / delay
+    if not np.all(np.diff(speed) > 0):
+        raise MeasureError("the line does not speed up steadily as the control rises")
+    if not speed[0] <= 1.0 / target <= speed[-1]:
+        raise MeasureError(f"the target delay lies outside {delay[-1]:.4g} to {delay[0]:.4g}")
+    return float(np.interp(1.0 / target, speed, control))
 
 
 # -----------------------------------------------------------------------------
@@ -167,12 +212,43 @@ def lock_time(starts, errors, band, after=0.0):
     errors = np.asarray(errors, dtype=float)
     if starts.size == 0 or starts.shape != errors.shape:
         raise MeasureError("no loop cycles to judge")
+    if not (np.all(np.isfinite(starts)) and np.all(np.isfinite(errors))):
+        raise MeasureError("a loop cycle's time or error is not a number")
+    if not band > 0:
+        raise MeasureError("the lock band must be positive")
     outside = np.nonzero(np.abs(errors) > band)[0]
     if outside.size == 0:
         return starts[0] - after
     if outside[-1] == errors.size - 1:
         raise MeasureError("the loop is still outside the band at the last cycle")
     return starts[outside[-1] + 1] - after
+
+
+def settled_lock(starts, errors, band, window, after, run_end):
+    """Settled error and lock time of a run from reset.
+
+    The settled error is the mean over the cycles that start in the last
+    'window' of the run. Lock is the time from 'after' from which every cycle
+    stays within 'band' of that value. A lock that comes later than the start
+    of that window, or never, reads as the run's length from 'after'.
+    Returns (settled, lock, reached).
+    """
+    starts = np.asarray(starts, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if starts.shape != errors.shape or not (np.all(np.isfinite(starts)) and np.all(np.isfinite(errors))):
+        raise MeasureError("loop cycles are missing or not numbers")
+    tail = starts >= run_end - window
+    if np.count_nonzero(tail) < 4:
+        raise MeasureError("fewer than four loop cycles in the settling window")
+    settled = float(np.mean(errors[tail]))
+    deviation = errors - settled
+    outside = np.nonzero(np.abs(deviation) > band)[0]
+    if outside.size and outside[-1] == errors.size - 1:
+        return settled, run_end - after, False
+    lock = lock_time(starts, deviation, band, after)
+    if lock + after > run_end - window:
+        return settled, run_end - after, False
+    return settled, lock, True
 
 
 def overshoot(errors, final):
@@ -185,35 +261,6 @@ def overshoot(errors, final):
         return 0.0
     past = -(errors - final) * np.sign(start)
     return max(0.0, past.max()) / abs(start)
-
-
-# -----------------------------------------------------------------------------
-# Decode
-# -----------------------------------------------------------------------------
-def word(counter, taps):
-    """The 13-bit word from the captured counter and taps 1 to 32."""
-    taps = np.asarray(taps)
-    if taps.shape != (TAPS,):
-        raise MeasureError(f"expected {TAPS} taps (1 to {TAPS}), got {taps.size}")
-    if not 0 <= int(counter) < 256:
-        raise MeasureError("the counter holds 8 bits")
-    fine = int(np.count_nonzero(taps))
-    return (TAPS * int(counter) - fine) % (1 << WORD_BITS)
-
-
-def code_error(word_value, ideal_code):
-    """Distance in LSB from a word's bin centre to the ideal real code, across the wrap."""
-    size = 1 << WORD_BITS
-    distance = (word_value - 0.5 - ideal_code) % size
-    return min(distance, size - distance)
-
-
-def bits(levels, threshold):
-    """Logic levels as an integer, bit 0 first."""
-    levels = np.asarray(levels, dtype=float)
-    if not np.all(np.isfinite(levels)):
-        raise MeasureError("a logic level is not a number")
-    return int(sum(1 << index for index, level in enumerate(levels) if level > threshold))
 
 
 # -----------------------------------------------------------------------------
@@ -230,6 +277,15 @@ def mean_power(time, current, volts, start, stop):
     window_current = np.concatenate(([edge[0]], current[inside], [edge[1]]))
     charge = np.trapezoid(window_current, window_time)
     return volts * charge / (stop - start)
+
+
+def supply_power(time, source_current, volts, start, stop):
+    """Mean power that a supply source delivers, from ngspice's source current.
+
+    ngspice counts a source's current positive from its + node through the
+    source, so a supply that delivers current reads negative.
+    """
+    return mean_power(time, -np.asarray(source_current, dtype=float), volts, start, stop)
 
 
 def event_rate_power(idle_power, busy_power, busy_seconds, events, rate):

@@ -186,42 +186,6 @@ def test_overshoot_sign_and_size():
 
 
 # -----------------------------------------------------------------------------
-# Decode
-# -----------------------------------------------------------------------------
-def test_word_counts_high_taps():
-    taps = np.zeros(32, dtype=int)
-    taps[:5] = 1
-    assert measure.word(3, taps) == 96 - 5
-    bubbled = taps.copy()
-    bubbled[2], bubbled[5] = 0, 1
-    assert measure.word(3, bubbled) == 96 - 5
-
-
-def test_word_wraps_at_the_counter_boundary():
-    assert measure.word(0, np.ones(32)) == 8192 - 32
-    assert measure.word(255, np.zeros(32)) == 8160
-    with pytest.raises(MeasureError):
-        measure.word(256, np.zeros(32))
-    with pytest.raises(MeasureError):
-        measure.word(1, np.zeros(33))
-
-
-def test_code_error_against_bin_centre():
-    assert measure.code_error(91, 90.5) == pytest.approx(0.0)
-    assert measure.code_error(91, 89.5) == pytest.approx(1.0)
-    assert measure.code_error(91, 91.5) == pytest.approx(1.0)
-    assert measure.code_error(0, 8191.5) == pytest.approx(0.0)
-    assert measure.code_error(1, 8191.5) == pytest.approx(1.0)
-
-
-def test_bits_bit_zero_first():
-    assert measure.bits([1.8, 0.0, 1.8, 0.0], 0.9) == 5
-    assert measure.bits([0.0, 1.8], 0.9) == 2
-    with pytest.raises(MeasureError):
-        measure.bits([np.nan], 0.9)
-
-
-# -----------------------------------------------------------------------------
 # Power
 # -----------------------------------------------------------------------------
 def test_mean_power_of_constant_and_pulse():
@@ -240,3 +204,10 @@ def test_event_rate_power():
     assert total == pytest.approx(1.01e-3)
     with pytest.raises(MeasureError):
         measure.event_rate_power(1e-3, 2e-3, 100e-9, 0, 1e6)
+
+
+def test_supply_power_takes_the_source_convention():
+    time = np.array([0.0, 1e-9, 2e-9])
+    delivered = np.full(3, -1e-3)       # ngspice: a supply delivering 1 mA reads -1 mA
+    assert measure.supply_power(time, delivered, 1.8, 0.0, 2e-9) == pytest.approx(1.8e-3)
+    assert measure.supply_power(time, -delivered, 1.8, 0.0, 2e-9) == pytest.approx(-1.8e-3)

@@ -25,13 +25,16 @@ T {VBP diode, 1/3 of the launch header.
 Its current sets the rail time constant,
 so it takes most of the power budget} 60 -270 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 0 -120 0 0 {name=M2 W=12 L=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -120 0 0 {name=M2 W=4 L=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 -120 0 0 {name=l5 lab=VCTRL}
 C {lab_pin.sym} 20 -150 0 0 {name=l6 lab=VBP}
 C {lab_pin.sym} 20 -120 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} 20 -90 0 0 {name=l8 lab=DEGEN}
-T {VCTRL input. W/L 8 pulls VBP to
-about 0.4 V at VCTRL = VDD, ss 1.7 V} 60 -130 0 0 0.2 0.2 {}
+T {VCTRL input, W/L 2.7. Weak, so VCTRL = VDD
+lands near the knee of the line's delay curve
+(3.3 ns at ss, 1.7 V, -20 C) and the delay still
+moves with VCTRL up to VDD. At W/L 8 the top
+0.8 V of VCTRL hardly moved the delay} 60 -150 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/res_high_po.sym} 20 0 0 0 {name=R1 W=2 L=2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 20 -30 0 0 {name=l9 lab=DEGEN}
@@ -45,10 +48,10 @@ C {sky130_fd_pr/res_high_po.sym} -200 -120 0 0 {name=R2 W=0.35 L=90 model=res_hi
 C {lab_pin.sym} -200 -150 0 0 {name=l12 lab=VBP}
 C {lab_pin.sym} -200 -90 0 0 {name=l13 lab=VSS}
 C {lab_pin.sym} -220 -120 0 0 {name=l14 lab=VSS}
-T {Floor, about 90 kOhm. Below 10 ns
-of line delay at ss, -20 C, so the
-replica passes the clock at any VCTRL.
-Still 5.6 ns at ff, 1.9 V, -20 C} -400 -60 0 0 0.2 0.2 {}
+T {Floor, about 90 kOhm. Line delay at
+minimum bias is 11.4 ns at ss, 1.7 V,
+-20 C and 6.6 ns at ff, 1.7 V, 85 C,
+so the loop can always reach one period} -400 -60 0 0 0.2 0.2 {}
 
 T {Mirror into VBN} 360 -400 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -260 0 0 {name=M3 W=6 L=0.44 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}

@@ -115,19 +115,27 @@ T {Reset and loop filter} 600 -860 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 640 -760 0 0 {name=MRS W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -760 0 0 {name=l52 lab=RST_N}
 C {lab_pin.sym} 660 -790 0 0 {name=l53 lab=VDD}
-C {lab_pin.sym} 660 -730 0 0 {name=l54 lab=VCTRL}
 C {lab_pin.sym} 660 -760 0 0 {name=l55 lab=VDD}
 T {pulls VCTRL from 0 V to within 50 mV
-of VDD (minimum delay) in 7 ns or less} 700 -780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 660 -600 0 0 {name=CL W=31 L=31 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 660 -630 0 0 {name=l56 lab=VCTRL}
+of VDD (minimum delay) in 7 ns or less.
+Drains onto the capacitor, not VCTRL, so
+the reset does not wait on RZ} 700 -800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 660 -600 0 0 {name=CL W=15 L=15 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+N 660 -730 660 -640 {lab=VZ}
+N 660 -640 660 -630 {lab=VZ}
+N 800 -650 800 -640 {lab=VZ}
+N 800 -640 660 -640 {lab=VZ}
+C {sky130_fd_pr/res_high_po.sym} 800 -680 0 0 {name=RZ W=0.35 L=90 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 800 -710 0 0 {name=l60 lab=VCTRL}
+C {lab_pin.sym} 780 -680 0 0 {name=l61 lab=VSS}
+T {about 50 kOhm; R C of about 25 ns puts a
+zero on the lag of the bias rails, so the
+loop settles without ringing} 840 -700 0 0 0.2 0.2 {}
 C {lab_pin.sym} 660 -570 0 0 {name=l57 lab=VSS}
-T {about 2 pF, top plate on VCTRL; sets the loop
-gain against the lag of the bias rails} 700 -610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -260 0 0 {name=CSN W=4 L=4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 400 -290 0 0 {name=l58 lab=SN}
-C {lab_pin.sym} 400 -230 0 0 {name=l59 lab=VSS}
-T {34 fF brings SN up to the SP capacitance. SN droops
-while both NMOS switches are off mid-edge, which
-turned MSD on early and gave 0.4 fC of extra DN
-charge per cycle (about 15 ps of phase offset)} 440 -300 0 0 0.2 0.2 {}
+T {about 0.5 pF, top plate on RZ. Small, so the
+loop crosses the control range from reset
+in under 200 ns at slow_cold} 700 -610 0 0 0.2 0.2 {}
+T {No capacitor on SN. With both switch pairs making
+before they break SN never floats, and the 34 fF
+that once balanced it against SP slowed its recovery
+from the DN gate kick (up to 8 ps of phase)} 400 -300 0 0 0.2 0.2 {}

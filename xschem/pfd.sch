@@ -154,15 +154,43 @@ C {lab_pin.sym} 620 -570 0 0 {name=l84 lab=VSS}
 C {lab_pin.sym} 620 -600 0 0 {name=l85 lab=VSS}
 T {weak cross-coupled pair pulls UN1 and UM2 into
 one crossing, so UP and UPB switch together} 660 -720 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_1.sym} 800 -900 0 0 {name=xuf1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 760 -900 0 0 {name=l86 lab=UM2}
-C {lab_pin.sym} 840 -900 0 0 {name=l87 lab=UP}
-C {sky130_stdcells/inv_1.sym} 800 -820 0 0 {name=xuf2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 760 -820 0 0 {name=l88 lab=UN1}
-C {lab_pin.sym} 840 -820 0 0 {name=l89 lab=UPB}
-T {equal inv_1 drivers give the four switch
-gates one edge shape; inv_2 here raised
-the pump charge error} 880 -880 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 760 -900 0 0 {name=xuf1a VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 720 -900 0 0 {name=l117 lab=UM2}
+N 800 -900 880 -900 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 900 -950 0 0 {name=MPUF1 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 920 -980 0 0 {name=l118 lab=VDD}
+C {lab_pin.sym} 920 -950 0 0 {name=l119 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -850 0 0 {name=MNUF1 W=0.42 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 -820 0 0 {name=l120 lab=VSS}
+C {lab_pin.sym} 920 -850 0 0 {name=l121 lab=VSS}
+N 920 -920 920 -900 {}
+N 920 -900 920 -880 {}
+N 880 -950 880 -900 {}
+N 880 -900 880 -850 {}
+N 920 -900 1000 -900 {}
+C {sky130_stdcells/inv_1.sym} 1040 -900 0 0 {name=xuf1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 1080 -900 0 0 {name=l122 lab=UP}
+C {sky130_stdcells/inv_1.sym} 1160 -900 0 0 {name=xuf2a VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 1120 -900 0 0 {name=l123 lab=UN1}
+N 1200 -900 1280 -900 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1300 -950 0 0 {name=MPUF2 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 1320 -980 0 0 {name=l124 lab=VDD}
+C {lab_pin.sym} 1320 -950 0 0 {name=l125 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -850 0 0 {name=MNUF2 W=0.42 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 -820 0 0 {name=l126 lab=VSS}
+C {lab_pin.sym} 1320 -850 0 0 {name=l127 lab=VSS}
+N 1320 -920 1320 -900 {}
+N 1320 -900 1320 -880 {}
+N 1280 -950 1280 -900 {}
+N 1280 -900 1280 -850 {}
+N 1320 -900 1400 -900 {}
+C {sky130_stdcells/inv_1.sym} 1440 -900 0 0 {name=xuf2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 1480 -900 0 0 {name=l128 lab=UPB}
+T {The middle stage has a strong pull-up and a weak
+pull-down, so UP and UPB fall early and rise late
+with kit edges, and the PMOS pair makes before it
+breaks. Equal stage counts on every switch drive
+keep the UP and DN pulse ends together} 1500 -960 0 0 0.2 0.2 {}
 
 T {DN outputs} 400 -500 0 0 0.3 0.3 {}
 C {sky130_stdcells/inv_1.sym} 460 -400 0 0 {name=xda1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
@@ -194,10 +222,38 @@ C {lab_pin.sym} 580 -100 0 0 {name=l108 lab=DM2}
 C {lab_pin.sym} 620 -130 0 0 {name=l109 lab=DN1}
 C {lab_pin.sym} 620 -70 0 0 {name=l110 lab=VSS}
 C {lab_pin.sym} 620 -100 0 0 {name=l111 lab=VSS}
-C {sky130_stdcells/inv_1.sym} 800 -400 0 0 {name=xdf1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 760 -400 0 0 {name=l112 lab=DM2}
-C {lab_pin.sym} 840 -400 0 0 {name=l113 lab=DN}
-C {sky130_stdcells/inv_1.sym} 800 -320 0 0 {name=xdf2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 760 -320 0 0 {name=l114 lab=DN1}
-C {lab_pin.sym} 840 -320 0 0 {name=l115 lab=DNB}
-T {same as the UP side} 880 -380 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 760 -400 0 0 {name=xdf1a VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 720 -400 0 0 {name=l129 lab=DM2}
+N 800 -400 880 -400 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 900 -450 0 0 {name=MPDF1 W=1 L=0.3 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 920 -480 0 0 {name=l130 lab=VDD}
+C {lab_pin.sym} 920 -450 0 0 {name=l131 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -350 0 0 {name=MNDF1 W=0.65 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 -320 0 0 {name=l132 lab=VSS}
+C {lab_pin.sym} 920 -350 0 0 {name=l133 lab=VSS}
+N 920 -420 920 -400 {}
+N 920 -400 920 -380 {}
+N 880 -450 880 -400 {}
+N 880 -400 880 -350 {}
+N 920 -400 1000 -400 {}
+C {sky130_stdcells/inv_1.sym} 1040 -400 0 0 {name=xdf1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 1080 -400 0 0 {name=l134 lab=DN}
+C {sky130_stdcells/inv_1.sym} 1160 -400 0 0 {name=xdf2a VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 1120 -400 0 0 {name=l135 lab=DN1}
+N 1200 -400 1280 -400 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1300 -450 0 0 {name=MPDF2 W=1 L=0.3 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 1320 -480 0 0 {name=l136 lab=VDD}
+C {lab_pin.sym} 1320 -450 0 0 {name=l137 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -350 0 0 {name=MNDF2 W=0.65 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 -320 0 0 {name=l138 lab=VSS}
+C {lab_pin.sym} 1320 -350 0 0 {name=l139 lab=VSS}
+N 1320 -420 1320 -400 {}
+N 1320 -400 1320 -380 {}
+N 1280 -450 1280 -400 {}
+N 1280 -400 1280 -350 {}
+N 1320 -400 1400 -400 {}
+C {sky130_stdcells/inv_1.sym} 1440 -400 0 0 {name=xdf2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 1480 -400 0 0 {name=l140 lab=DNB}
+T {skewed the other way, strong pull-down and weak
+pull-up: DN and DNB rise early and fall late, so
+the NMOS pair makes before it breaks} 1500 -460 0 0 0.2 0.2 {}
