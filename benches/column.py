@@ -30,7 +30,7 @@ LOCK_RUN = 420e-9           # settling target 300 ns plus the 100 ns window
 SETTLE_WINDOW = 100e-9
 LOCK_BAND = 0.1 * LSB
 
-FIRST_EVENT_CYCLE = 25      # 100 ns into the event run
+FIRST_EVENT_CYCLE = 20      # 80 ns into the event run
 EVENTS = 32
 PAIR_CODES = (28, 4)        # back to back on consecutive edges, 7 ns apart
 IDLE_CYCLES = 15
@@ -171,7 +171,7 @@ def event_deck(photons, vctrl):
     saves += [f"v(xtop.cnt{index})" for index in range(8)]
     # the detector's start-up mask has already run, so it starts armed
     detector = f"{LOOP}.xpfd"
-    initial = [f".ic v({LOOP}.vctrl)={vctrl:.4f} v({LOOP}.xpump.vz)={vctrl:.4f}",
+    initial = [f".ic v({LOOP}.vctrl)={vctrl:.4f}",
                f".ic v({detector}.s1)={VDD} v({detector}.s2)={VDD} v({detector}.arm)={VDD} v({detector}.armn)=0"]
     return top_deck("event run near lock", photons, high, column_reset, event_run_end(), saves, initial)
 
@@ -340,16 +340,11 @@ def loop_cycles(vectors, after):
 
 def replica_delays(vectors, since, until):
     """Tap 0 to tap 32 of the replica for launches between two times."""
-    ref = rising(vectors, f"v({LOOP}.mon_in)")
-    fb = rising(vectors, f"v({LOOP}.mon_out)")
-    delays = []
-    for launch in ref[(ref > since) & (ref < until)]:
-        late = fb[(fb > launch + PERIOD / 2) & (fb < launch + 1.5 * PERIOD)]
-        if late.size:
-            delays.append(late[0] - launch)
-    if not delays:
+    starts, errors = loop_cycles(vectors, since)
+    delays = errors[starts < until] + PERIOD
+    if delays.size == 0:
         raise MeasureError("no replica delay in the window")
-    return np.array(delays)
+    return delays
 
 
 def lock_figures(vectors):
@@ -432,8 +427,8 @@ def event_figures(vectors, offset):
     # the same words against tap 0 and the measured sampler offset
     tap_errors = []
     for (edge, value), counter in zip(events, counters):
-        launch = tap0[tap0 < edge]
         capture = pin[(pin > edge) & (pin < edge + PERIOD / 2)]
+        launch = tap0[tap0 < capture[0]] if capture.size else tap0[:0]
         if launch.size and capture.size and offset is not None:
             ideal = (32 * counter - (capture[0] - launch[-1] - offset) / LSB) % 8192
             tap_errors.append(decode.code_error(value, ideal))

@@ -11,7 +11,7 @@
 .include models/spad.spice
 
 .param period=4n edge=100p
-.param vctrl_start=0.80
+.param vctrl_start=1.05
 .param tstop='30*period + 1.3n'
 
 * supplies
@@ -37,7 +37,7 @@ xpump up upb dn dnb vdd vctrl dump ibuf vdd 0 charge_pump
 xbuffer vctrl dump dump ibuf vdd 0 cp_buffer
 xbias vctrl vbn_loop vbp_loop vdd 0 bias_gen
 cw_vctrl vctrl 0 5f
-.ic v(vctrl)='vctrl_start' v(xpump.vz)='vctrl_start'
+.ic v(vctrl)='vctrl_start'
 
 * routes to the column
 rw_vbn vbn_loop vbn 130

@@ -10,14 +10,16 @@ Vrst     rstn  0  pwl(0 0 0.9n 0 1n {vdd})
 * -----------------------------------------------------------------------------
 * Reference and feedback edges
 * -----------------------------------------------------------------------------
-* Each input comes through an inv_1 loaded to the replica tap slew (100 to
-* 200 ps edges), so the detector sees the edge shape it sees in the loop.
+* Each input comes through an inv_1 loaded to the replica tap slew, so the
+* detector sees the edge shape it sees in the loop. The loop's monitor taps
+* rise in 60 to 80 ps (10 to 90 %), and 3 fF gives 110 ps at slow. A 25 fF
+* load gave 530 ps edges, which multiplied the input inverters' mismatch.
 Vref  ref_src  0  pulse({vdd} 0 2n 50p 50p {period/2-50p} {period})
 Vfb   fb_src   0  pulse({vdd} 0 {2n+offset} 50p 50p {period/2-50p} {period})
 xdref ref_src 0 0 vdd vdd ref      sky130_fd_sc_hd__inv_1
 xdfb  fb_src  0 0 vdd vdd fb       sky130_fd_sc_hd__inv_1
-Cref  ref  0  25f
-Cfb   fb   0  25f
+Cref  ref  0  3f
+Cfb   fb   0  3f
 
 * -----------------------------------------------------------------------------
 * Detector, pump and buffer

@@ -8,6 +8,9 @@ Design notes
 Each note is a failure met while designing a block, with its cause and the
 fix now in the design. The runs behind them are the block benches named,
 which were run on the schematic at the corners given and are not part of CI.
+Every block bench is in ``benches/blocks.toml`` and runs at the locked and
+crossed corners with ``make block BENCH=name`` (``pump``, ``bias``, ``loop``,
+``ctrl``, ``segment``).
 
 1 Phase detector and charge pump
 --------------------------------
@@ -27,14 +30,15 @@ which were run on the schematic at the corners given and are not part of CI.
 1.3 Unequal complements in the steering switches
    Pass-gate and inverter complements gave UP/UPB and DN/DNB different edge
    shapes. The PMOS and NMOS switches turn on near opposite rails, so the
-   pump injected -0.35 to +2.7 fC a cycle (up to about 15 ps of phase),
-   moving with VCTRL. Each complement pair now comes from a weak
+   pump injected a net charge each cycle worth up to about 15 ps of phase
+   at the pump current, moving with VCTRL. Each complement pair now comes from a weak
    cross-coupled pair with equal inv_1 drivers, which made the charge flat.
 
 1.4 Sink node droop
    While both NMOS switches were off mid-edge, the sink node drooped and
    turned the DN switch on early, 0.4 fC extra a cycle. A 34 fF MIM on that
-   node balances it against the source node.
+   node balanced it against the source node, until
+   make-before-break switching made it harmful (note 1.12).
 
 1.5 Buffer margin with its first compensation
    The first cp_buffer had 20 degrees of phase margin at 60 fF, because the
@@ -72,6 +76,36 @@ which were run on the schematic at the corners given and are not part of CI.
    with a threshold near 1 V, so the loop started slower than one period and
    rang. The reset is back at VDD.
 
+1.10 Break-before-make PMOS switch pair
+   Detector and pump alone balanced with FB 10 ps late at typical and about
+   30 ps late at slow_cold, because both complement pairs crossed at 0.66 to
+   0.84 VDD and the PMOS pair opened a gap in every overlap pulse. Each
+   switch gate is now driven by an inv_1, a skewed inverter and an inv_1.
+   UP and UPB fall early and rise late, DN and DNB rise early and fall late,
+   so both pairs make before they break, and every gate sees a kit edge and
+   the same number of stages from the latch. Bench ``pump``: the zero-charge
+   offset is -6 to +5 ps at typical and -3 to +13 ps at slow_cold over VCTRL
+   0.5 to 1.3 V.
+
+1.11 Skew made with slow gate edges
+   Skewed inverters that drove the switch gates directly gave 80 to 100 ps
+   edges. The PMOS and NMOS switches turn off at different points of such a
+   swing, and those points move with VCTRL, so the offset ran from -8 to
+   +32 ps at typical and up to +50 ps at slow_cold. The skew is made one
+   stage earlier and kit inverters restore the edges.
+
+1.12 Sink node capacitor after make-before-break
+   With both pairs making before they break, the 34 fF MIM of note 1.4 held
+   the kick of the DN gate edge and recovered through the sink over about
+   100 ps, taking DN charge in a way that moved with VCTRL. It is removed,
+   which took slow_cold at VCTRL 1.3 V from +40 to +13 ps.
+
+1.13 Reset through the filter resistor
+   With the zero resistor RZ in series with the loop capacitor, a reset
+   switch on VCTRL would pull VCTRL to VDD while the capacitor lagged by
+   R C. The switch drains onto the capacitor, so the reset still completes
+   within 7 ns.
+
 2 Column control and front end
 ------------------------------
 
@@ -94,7 +128,47 @@ which were run on the schematic at the corners given and are not part of CI.
 2.4 Delay cell slower at typical than at slow
    The kit's dlygate4sd3_1 measured 425 ps at typical and 332 to 360 ps at
    the slow corners, so it cannot set a pre-delay that tracks the clock path.
-   The pre-delay is a clkdlybuf4s50_1.
+   The first cut used a clkdlybuf4s50_1, which note 2.5 replaced.
+
+2.5 Latency drift over corners
+   In the first cut the conversion latency ran from 334 ps (fast) to 509 ps
+   (slow_cold), because the kit delay buffer of note 2.4 moved 288 ps on its
+   own and nothing on the clock side tracked it. The pre-delay is now at the
+   head of ``tdc_line``: a copy of the loop's clock driver with that
+   driver's load, then seven starved cells loaded as taps, which the loop
+   locks to 125 ps each. Bench ``ctrl`` (5 ps step, schematic): the latency
+   lies between 984 and 1026 ps at the four locked and four crossed corners.
+
+2.6 Runt margin with four pre-delay cells
+   With four locked cells, tap 0 trailed the latest gated edge that a launch
+   can open by 80 ps less than the sampler offset at slow_cold, because the
+   gate's enable setup, the gate and the spine buffer take about 0.9 ns
+   after LAUNCH at ss 1.7 V. Three more cells add 375 ps of locked delay.
+   Bench ``ctrl``: the worst runt margin is 231 ps (slow_rc_low).
+
+2.7 Slow edge into the pre-delay driver
+   The driver copy ran 40 ps (typical) to 78 ps (slow_cold) slower than the
+   loop's clock driver, because the launch flip-flop also drove the gate
+   enable, the parity flip-flop and the XOR. Those loads now hang on a
+   buf_1 copy of LAUNCH, which halves the excess.
+
+2.8 Relaunch after a slow reset
+   At slow the first cut's launch path took 1.2 to 1.3 ns to fall after
+   RESET, longer than the pulse. The driver copy, the pre-delay cells and
+   the drive dummy are on RESET now, and bench ``ctrl`` shows the line
+   cleared at least 417 ps before the pulse ends at every corner.
+
+2.9 Replica sampler clocks held high
+   Holding the replica's sampler clocks high would save about 0.15 mW, but
+   with the clock high a dfxtp_1 loads its D 0.45 ps a stage more than with
+   the clock low (bench ``ctrl`` at typical), about 14 ps over the line. The
+   replica's sampler clocks stay low, as an idle column's are.
+
+2.10 Unequal tap loads
+   The monitor buffers on taps 0 and 32 slowed the cells that drive them by
+   6 to 17 ps. Taps 1 to 31 now carry bare gates of the monitor's input
+   size, and bench ``ctrl`` shows the 32 tap intervals within 0.15 to
+   0.40 ps of each other.
 
 3 Delay cell and bias generator
 -------------------------------
@@ -151,6 +225,29 @@ wire), at the four corners and at ff, 1.7 V, 85 C.
    5.7 mS, 1 to 2 mW of diode current, which the power limit does not allow.
    The loop gain is narrowed instead (note 1.8).
 
+3.9 Flat top of the control range set by the cell
+   A block run of bias_gen with a line of starved cells showed the
+   generator's current still rising up to VDD (226 to 447 uA from VCTRL 1.0
+   to 1.6 V at ss, 1.7 V, 85 C) while the line delay moved only from 3.29 to
+   3.03 ns, because at those currents the switches, not the starving
+   devices, set the delay. The VCTRL input is now W/L 2.7 in place of 8, so
+   VCTRL = VDD lands near the knee of the delay curve. Bench ``bias``: the
+   delay still moves 19 to 26 ps per 100 mV just below VDD, and lock sits at
+   0.79 to 1.08 V. The delay at VDD is 3.32 ns (slow_cold) and 3.36 ns
+   (slow), above the 3.2 ns budget, because the cell's own floor there is
+   about 3.2 ns. It stays below one period, so the loop cannot lock to two.
+
+3.10 Loop ringing from the bias rail lag
+   With 2 pF and no zero the loop overshot 15 % at typical, because the
+   rails lag VCTRL by 19 to 42 ns. The loop capacitor is now a 0.5 pF MIM in
+   series with a 50 kOhm res_high_po (R C about 25 ns), which puts a zero on
+   the rail pole. Bench ``loop``: from reset the loop locks in 179 ns at
+   typical (3.4 % overshoot), 251 ns at slow_cold (0.5 %) and 207 ns at
+   fast, where it still overshoots 24 %. An 84 kOhm resistor cut that to
+   15 % but slowed slow_cold to 319 ns. The spread of the loop gain over the
+   corners (about 0.17 a cycle at slow_cold to 0.3 at fast) is not fixed
+   yet.
+
 4 Tools
 -------
 
@@ -163,3 +260,21 @@ wire), at the four corners and at ff, 1.7 V, 85 C.
    A feedback source edge 5 ps from the reference edge, on a 2 ps step,
    stopped ngspice with "Timestep too small". It is a clash of source
    breakpoints, so the offset sweep measures at ±6 ps instead.
+
+4.3 Mismatch samples started together
+   A block bench whose configuration holds a row with ``samples`` starts
+   every sample at once when ``signoff sim`` runs it at that row's corner,
+   which put 16 ngspice on the machine. Corner runs pass ``--samples 0``,
+   and mismatch runs pass ``-j 2``.
+
+4.4 Vectors lost between analyses
+   In an ngspice control-block loop, vectors made with ``let`` belong to the
+   plot that was current, so after the next ``tran`` the loop counter was
+   gone, and after an ``op`` every vector is a scalar. The bias sweep keeps
+   its state in shell variables (``foreach``, ``set``).
+
+4.5 Feedback edges paired by nearness
+   The loop's first cycles at fast start near half a period, so pairing each
+   feedback edge with the nearest reference edge took the wrong launch and
+   read 101 % overshoot and a 1.5-period start. Each launch now takes the
+   first feedback edge more than 0.3 periods after it.

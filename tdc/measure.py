@@ -178,13 +178,14 @@ def control_for_delay(control, delay, target):
 # -----------------------------------------------------------------------------
 # Loop figures
 # -----------------------------------------------------------------------------
-def cycle_errors(ref_times, fb_times, period):
-    """Phase error of each launch: the feedback edge nearest the next reference edge, less that edge.
+def cycle_errors(ref_times, fb_times, period, shortest=0.3, longest=1.3):
+    """Phase error of each launch: its own feedback edge less one period after it.
 
-    This pairs launch k with its own feedback edge while the replica delay lies
-    between half a period and one and a half, which holds from reset onwards
-    because the minimum delay is above half a period. A reference edge with no
-    feedback edge within half a period is skipped, never paired with another.
+    A launch's own feedback edge is the first one that comes more than
+    'shortest' periods after it, which holds while the replica delay stays
+    between 'shortest' and 'longest' periods (the loop starts near half a
+    period and locks at one). A launch with no feedback edge in that range is
+    skipped, never paired with another launch's edge.
     """
     ref = np.asarray(ref_times, dtype=float)
     fb = np.asarray(fb_times, dtype=float)
@@ -192,17 +193,19 @@ def cycle_errors(ref_times, fb_times, period):
         raise MeasureError("too few loop edges to pair")
     if not (np.all(np.isfinite(ref)) and np.all(np.isfinite(fb))):
         raise MeasureError("a loop edge time is not a number")
+    if not 0 < shortest < longest:
+        raise MeasureError("the delay range must be positive and rising")
     errors, starts = [], []
     for launch, following in zip(ref[:-1], ref[1:]):
         if not 0.5 * period < following - launch < 1.5 * period:
             raise MeasureError("reference edges are not one period apart")
-        near = fb[np.abs(fb - following) < 0.5 * period]
-        if near.size == 0:
+        later = fb[fb > launch + shortest * period]
+        if later.size == 0 or later[0] - launch >= longest * period:
             continue
-        errors.append(near[np.argmin(np.abs(near - following))] - following)
+        errors.append(later[0] - launch - period)
         starts.append(launch)
     if not errors:
-        raise MeasureError("no feedback edge lies near a reference edge")
+        raise MeasureError("no feedback edge lies in the delay range of any launch")
     return np.asarray(starts), np.asarray(errors)
 
 

@@ -159,6 +159,15 @@ def test_cycle_errors_skip_a_missing_edge():
     assert errors == pytest.approx([-0.1, -0.05])
 
 
+def test_cycle_errors_pair_a_short_start_delay_with_its_own_launch():
+    # at the fast corner the loop starts near half a period
+    ref = np.array([0.0, 4.0, 8.0, 12.0])
+    fb = np.array([1.996, 6.2, 10.0])
+    starts, errors = measure.cycle_errors(ref, fb, 4.0)
+    assert starts == pytest.approx([0.0, 4.0, 8.0])
+    assert errors == pytest.approx([-2.004, -1.8, -2.0])
+
+
 def test_cycle_errors_reject_uneven_reference():
     with pytest.raises(MeasureError):
         measure.cycle_errors([0.0, 4.0, 16.0], [3.9, 7.9], 4.0)

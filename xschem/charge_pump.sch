@@ -125,7 +125,8 @@ N 660 -730 660 -640 {lab=VZ}
 N 660 -640 660 -630 {lab=VZ}
 N 800 -650 800 -640 {lab=VZ}
 N 800 -640 660 -640 {lab=VZ}
-C {sky130_fd_pr/res_high_po.sym} 800 -680 0 0 {name=RZ W=0.35 L=90 model=res_high_po spiceprefix=X mult=1}
+C {lab_wire.sym} 730 -640 0 0 {name=p60 sig_type=std_logic lab=VZ}
+C {sky130_fd_pr/res_high_po.sym} 800 -680 0 0 {name=RZ W=0.35 L=54 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 800 -710 0 0 {name=l60 lab=VCTRL}
 C {lab_pin.sym} 780 -680 0 0 {name=l61 lab=VSS}
 T {about 50 kOhm; R C of about 25 ns puts a
@@ -133,8 +134,8 @@ zero on the lag of the bias rails, so the
 loop settles without ringing} 840 -700 0 0 0.2 0.2 {}
 C {lab_pin.sym} 660 -570 0 0 {name=l57 lab=VSS}
 T {about 0.5 pF, top plate on RZ. Small, so the
-loop crosses the control range from reset
-in under 200 ns at slow_cold} 700 -610 0 0 0.2 0.2 {}
+loop locks from reset in about 250 ns at
+slow_cold, where its gain is lowest} 700 -610 0 0 0.2 0.2 {}
 T {No capacitor on SN. With both switch pairs making
 before they break SN never floats, and the 34 fF
 that once balanced it against SP slowed its recovery

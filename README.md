@@ -77,26 +77,64 @@ machine for its first 45 minutes.
 A STOP edge from the SPAD front end clocks the launch flip-flop, whose D is
 the ready flag, so a STOP held high launches once and a STOP while busy is
 ignored. The launch opens the column's kit clock gate at once and reaches the
-line through a pre-delay of about 0.45 ns. Every cell is a non-inverting pair
-of starved inverters, so every tap rises and every sampler sees a rising D.
-The first gated clock edge at which tap 0 is high freezes the 33 taps, the
-counter and a launch-parity bit together. A reset pulse of about 1 ns then
-clears the line and the launch flip-flop, and the gate stays open for one more
-edge, so the samplers idle on a cleared line with tap 0 low.
+line through the pre-delay at the head of `tdc_line`: a copy of the loop's
+clock driver with that driver's load, then seven starved cells loaded as
+taps. The loop locks those cells like the rest, so the conversion latency
+tracks the clock path. Every cell is a non-inverting pair of starved
+inverters, so every tap rises and every sampler sees a rising D. The first
+gated clock edge at which tap 0 is high freezes the 33 taps, the counter and
+a launch-parity bit together. A reset pulse of about 1 ns then clears the
+line, the pre-delay and the launch flip-flop, and the gate stays open for
+one more edge, so the samplers idle on a cleared line with tap 0 low.
 
 A sample is taken when its parity differs from the last one taken and tap 0
 is high. The fine count n is the number of taps 1 to 32 that are high, and the
 word is W = (32 C − n) mod 8192, where C is the captured counter. A STOP that
 tap 0 just misses is taken one edge later with n = 32, which gives the same
 word, so the counter boundary needs no special case. The counter changes on
-the falling clock edge.
+the falling clock edge. The conversion latency, from the STOP pin to the
+equivalent CLK pin instant, is 1.005 ns at every corner (block bench `ctrl`,
+984 to 1026 ps over the four locked and four crossed corners, schematic).
 
 The loop launches the replica line on every clock edge and compares its tap 0
-and tap 32 monitors in a tri-state detector. RST_N pulls VCTRL to VDD (minimum
-delay). Its release is synchronised on the falling reference edge, and the
-detector then drops its first reference edge, so the loop can only climb to
-one period. A current-steering pump charges a 2 pF MIM capacitor, with a
-unity-gain buffer holding the dump node at VCTRL.
+and tap 32 monitors in a tri-state detector. Taps 1 to 31 carry bare gate
+loads equal to a monitor input, so every tap is loaded alike. LOOP_RST_N low
+pulls the loop capacitor to VDD (minimum delay). Its release is synchronised
+on the falling reference edge, and the detector then drops its first
+reference edge, so the loop can only climb to one period. A current-steering
+pump whose switch pairs make before they break charges a 0.5 pF MIM
+capacitor through a 50 kOhm zero resistor, with a unity-gain buffer holding
+the dump node at VCTRL.
+
+### 2.1 Pins
+
+The pins of `tdc_top`, the loop with one column, are listed below.
+
+| Pin | Direction | Supply | Function |
+|---|---|---|---|
+| CLK | in | VDD_CLK | 250 MHz conversion clock, rising edge captures |
+| LOOP_RST_N | in | VDD_LOOP | loop reset, active low: VCTRL to VDD, detector start-up |
+| RST_N | in | VDD_COL | column and counter reset, active low |
+| ANODE | in | VDD_FE | SPAD anode, 0 to 1.5 V |
+| TAP_Q0..TAP_Q32 | out | VDD_COL | captured taps, tap 0 is the line input |
+| CNT_Q0..CNT_Q7 | out | VDD_COL | captured coarse counter |
+| PAR_Q | out | VDD_COL | captured launch parity |
+| VDD_LOOP | supply | | replica line, detector, pump, buffer, bias generator |
+| VDD_CLK | supply | | clock driver and counter |
+| VDD_COL | supply | | column control, line and samplers |
+| VDD_FE | supply | | front end |
+| VSS | ground | | |
+
+### 2.2 Reset and lock
+
+With CLK running, LOOP_RST_N is held low for at least 8 ns, which brings the
+replica to its minimum delay (0.50 to 0.84 periods over the corners). After
+its release the loop settles within ±0.1 LSB of its final phase error in
+180 to 250 ns in the block runs at typical, slow_cold and fast. RST_N clears
+the launch and ready state, holds the parity at 0 and the line in reset, and
+keeps the clock gate open, so the samplers clear. Conversions are valid once
+the loop has settled. RST_N can be pulsed at any time without moving the
+lock, because the loop has its own reset.
 
 The blocks are listed below with their ports.
 
@@ -113,31 +151,38 @@ The blocks are listed below with their ports.
 | tdc_line | SPICE | LAUNCH RESET CLK TAP_Q0..TAP_Q32 MON_IN MON_OUT CNT0..CNT7 CNT_Q0..CNT_Q7 PAR PAR_Q VBN VBP VDD VSS |
 | tdc_loop, tdc_column, tdc_top | SPICE | hierarchy with estimated wire loads |
 
-The conversion controller of the architecture (parity selection, popcount,
-merge with the counter) is not built in SystemVerilog yet. The column bench
-applies the same rule to the sampled flip-flop outputs in Python.
+The conversion controller (parity selection, popcount, merge with the
+counter) is not built in SystemVerilog yet. The column bench applies the
+same rule to the sampled flip-flop outputs with `tdc/decode.py`.
 
 ## 3 Use
 
 Two commands do everything on a fresh machine of this project's kind, from
-the project's root:
+the project's root. Both install the Python packages of `requirements.txt`
+first.
 
 | Command | What it does |
 |---|---|
-| `make typical` | builds the netlists and runs the whole column at the typical corner, printing its figures |
-| `make test` | runs the measurement code's tests (pytest) |
+| `make test` | runs the measurement code's tests (pytest), in seconds |
+| `make typical` | builds the netlists and runs the whole column at the typical corner; about 45 minutes, figures print when it ends, and a missed row ends it with an error |
 
-`bash .ci/run` is what CI runs: it installs the Python packages of
-`requirements.txt`, builds the netlists from the xschem schematics, runs the
-tests, runs `signoff run` on every configuration in `signoff/`, and prints
-`signoff/pending`.
+Block benches run outside CI: `make block BENCH=name` runs one at the four
+locked and four crossed corners, `make crossed` runs each block's shortest
+bench at the crossed corners, and `make segment` the 30-sample mismatch of a
+four-cell segment.
+
+`bash .ci/run` is what CI runs: it installs the Python packages, builds the
+netlists from the xschem schematics, runs the tests, runs `signoff run -j 4`
+on every configuration in `signoff/`, and prints `signoff/pending`. At most
+eight ngspice run at once (two a column bench), each holding about 2 GB.
 
 The project needs the machine's own tools: ngspice 45, xschem, the sky130A
-kit under `$PDK_ROOT`, Python 3 with NumPy, and `signoff`, the sign-off
-command. `signoff run signoff/tdc_column.toml` holds every figure to the
-locked limits in `signoff/tdc_column.limits.toml`. Its last line is the
-verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all
-that failed stands in `signoff/pending`, with its reason.
+kit under `$PDK_ROOT`, Python 3, and `signoff`, the sign-off command.
+`signoff run signoff/tdc_column.toml` holds every figure to the locked limits
+in `signoff/tdc_column.limits.toml`, and `signoff/tdc_line.toml` holds the
+drawn line to `signoff/tdc_line.limits.toml`. The last line of each run is
+the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
+all that failed stands in `signoff/pending`, with its reason.
 
 ## 4 Layout of the project
 
@@ -145,8 +190,8 @@ that failed stands in `signoff/pending`, with its reason.
 |---|---|
 | `xschem/` | leaf schematics: starved_cell, bias_gen, pfd, charge_pump, cp_buffer, spad_frontend |
 | `spice/` | hand-written SPICE: tdc_line, counter, column_ctrl, and the levels tdc_loop, tdc_column, tdc_top |
-| `benches/` | sign-off benches: `column.py` (whole IP), `dnl.sp` with `dnl_post.py`, `cp_buffer.sp`, and the bench SPAD model |
-| `tdc/` | measurement code: crossings, span, DNL, INL, lock, phase error, decode, power, raw-file reader |
-| `tests/` | pytest cases of the measurement code; `tests/cases/` holds inputs the project writes |
+| `benches/` | sign-off benches: `column.py` (whole IP), `dnl.sp` with `dnl_post.py`, `cp_buffer.sp`; block benches in `blocks.toml` (`pump.sp`, `bias.sp`, `loop.py`, `ctrl.py`, `segment.sp`, `frontend.sp`); the bench SPAD model |
+| `tdc/` | measurement code: crossings, span, DNL, INL, lock settling, phase error, power (`measure.py`); conversion rule, event selection and scoring (`decode.py`); raw-file reader |
+| `tests/` | pytest cases of the measurement code; `tests/faults/` holds the planted faults |
 | `signoff/` | sign-off configuration, locked limits, pending list |
 | `doc/` | design review record, design notes |
