@@ -278,3 +278,265 @@ wire), at the four corners and at ff, 1.7 V, 85 C.
    feedback edge with the nearest reference edge took the wrong launch and
    read 101 % overshoot and a 1.5-period start. Each launch now takes the
    first feedback edge more than 0.3 periods after it.
+5 Crossed corners
+-----------------
+
+The locked corners pair slow transistors with low supply, high temperature and
+high passives, and fast transistors with the opposite. The crossed corners take
+the specification's ranges apart: fast_hot_low (ff, 1.7 V, 85 C, passives low),
+slow_cold_high (ss, 1.9 V, -20 C, passives high), slow_rc_low (ss, 1.7 V, 85 C,
+passives low) and fast_rc_high (ff, 1.9 V, -20 C, passives high). The shortest
+bench of each block was run once at the corners below, on the schematic and
+without mismatch, from ``benches/blocks.toml`` and outside CI (``make crossed``
+repeats the short ones). The benches ``pump`` and ``ctrl`` ran at all eight
+corners (notes 1.10 and 2.5). No block stopped working at any corner. The
+misses are listed in section 5.5 and in ``signoff/pending``.
+
+5.1 Charge-pump buffer
+~~~~~~~~~~~~~~~~~~~~~~
+
+The buffer's loop gain in unity feedback is given in Table 1. The margin at
+VCTRL = 0.9 V is the one judged (at least 60 deg), and the margins at the ends
+of the VCTRL range (0.45 and 1.45 V) are printed for the record.
+
+.. list-table:: Table 1. Buffer phase margin at the crossed corners (bench ``cp_buffer``, schematic)
+   :header-rows: 1
+
+   * - Corner
+     - Margin at 0.9 V (deg)
+     - Unity gain (MHz)
+     - Margin at 0.45 V (deg)
+     - Margin at 1.45 V (deg)
+   * - fast_hot_low
+     - 77.4
+     - 36.8
+     - 78.6
+     - 102.6
+   * - slow_cold_high
+     - 74.4
+     - 37.6
+     - 76.1
+     - 77.6
+   * - slow_rc_low
+     - 75.5
+     - 37.4
+     - 77.8
+     - 111.7
+   * - fast_rc_high
+     - 76.5
+     - 37.0
+     - 77.3
+     - 78.7
+
+5.2 Bias generator and line delay
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The line delay against VCTRL through bias_gen is given in Table 2, at a 10 ps
+step. The targets are a delay at VCTRL = VDD of at most 3.2 ns (0.8 T) at ss
+and 1.7 V, a delay at minimum bias of at least 5.0 ns (1.25 T) at every
+corner, and a lock VCTRL between 0.55 and 1.35 V. The rail time constants are
+read at the lock point.
+
+.. list-table:: Table 2. Line delay, lock point and bias rails (bench ``bias``, schematic)
+   :header-rows: 1
+
+   * - Corner
+     - Delay at VDD (ns)
+     - Delay at minimum bias (ns)
+     - Lock VCTRL (V)
+     - VBN rail (ns)
+     - VBP rail (ns)
+   * - typical
+     - 2.54
+     - 7.64
+     - 0.879
+     - 34.5
+     - 27.9
+   * - slow
+     - 3.35
+     - 9.29
+     - 1.064
+     - 32.4
+     - 25.6
+   * - slow_cold
+     - 3.32
+     - 11.37
+     - 1.089
+     - 24.7
+     - 19.2
+   * - fast
+     - 1.97
+     - 6.24
+     - 0.789
+     - 33.9
+     - 28.0
+   * - fast_hot_low
+     - 2.49
+     - 6.62
+     - 0.790
+     - 41.8
+     - 35.0
+   * - slow_cold_high
+     - 2.62
+     - 8.93
+     - 0.962
+     - 28.4
+     - 22.3
+   * - slow_rc_low
+     - 3.34
+     - 7.87
+     - 1.038
+     - 31.7
+     - 25.0
+   * - fast_rc_high
+     - 1.98
+     - 7.69
+     - 0.822
+     - 34.7
+     - 28.6
+
+The delay at VDD misses the 3.2 ns target at the three corners with ss and
+1.7 V. It stays below one period, so the loop cannot lock to two. The delay at
+minimum bias meets its target everywhere, with its lowest value at fast
+(6.24 ns, 1.56 T), not at fast_hot_low. Every lock VCTRL lies inside the
+buffer's range. The VBN rail at fast_hot_low (42 ns) is the slowest of all
+corners, against the 25 to 32 ns that the zero resistor was placed for.
+
+5.3 Front end
+~~~~~~~~~~~~~
+
+Bench ``frontend`` drives spad_frontend from the bench SPAD model at 1.5 V
+excess bias, with its STOP output loaded by one column_ctrl STOP input and
+3 fF of wire. Two photons 6 ns apart are followed by two photons 4 ns apart.
+The recharge time runs from the photon until the anode is back within 10 % of
+its swing above rest, and its target is under 6 ns. The results are given in
+Table 3.
+
+.. list-table:: Table 3. Front-end delay, recharge and re-trigger (bench ``frontend``, schematic)
+   :header-rows: 1
+
+   * - Corner
+     - Photon to STOP (ps)
+     - STOP width (ns)
+     - Recharge (ns)
+     - Second STOP, 6 ns
+     - Second STOP, 4 ns
+   * - typical
+     - 149.4
+     - 2.36
+     - 5.15
+     - 1
+     - 1
+   * - slow
+     - 168.9
+     - 2.78
+     - 5.82
+     - 1
+     - 1
+   * - slow_cold
+     - 167.8
+     - 3.23
+     - 5.55
+     - 1
+     - 1
+   * - fast
+     - 134.4
+     - 1.96
+     - 4.48
+     - 1
+     - 1
+   * - fast_hot_low
+     - 136.2
+     - 2.08
+     - 4.71
+     - 1
+     - 1
+   * - slow_cold_high
+     - 165.1
+     - 2.63
+     - 5.54
+     - 1
+     - 1
+   * - slow_rc_low
+     - 169.6
+     - 2.21
+     - 4.41
+     - 1
+     - 1
+   * - fast_rc_high
+     - 134.0
+     - 2.47
+     - 5.91
+     - 1
+     - 1
+
+The recharge meets its target at every corner and follows the resistor corner
+more than the transistors. It leaves 0.09 ns at fast_rc_high and 0.18 ns at
+slow. The second STOP came in every pair.
+
+5.4 Loop from reset
+~~~~~~~~~~~~~~~~~~~
+
+The loop alone was run from LOOP_RST_N at the slowest rails (fast_hot_low) and
+at slow, at a 20 ps step. The results are given in Table 4, against settling
+within 300 ns, overshoot under 10 % and a static phase error of at most 15 ps.
+
+.. list-table:: Table 4. Loop settling from reset (bench ``loop``, schematic)
+   :header-rows: 1
+
+   * - Corner
+     - Lock (ns)
+     - Overshoot (%)
+     - Phase error (ps)
+     - Start (periods)
+     - VCTRL at lock (V)
+   * - fast_hot_low
+     - 287.3
+     - 24.4
+     - 7.65
+     - 0.631
+     - 0.788
+   * - slow
+     - 271.4
+     - 0.1
+     - 15.3
+     - 0.844
+     - 1.058
+
+Both runs lock to one period (1.002 T and 1.004 T) within 300 ns.
+
+5.5 Targets missed at the crossed corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Three targets were missed:
+
+* the delay at VCTRL = VDD, 3.32 to 3.35 ns against at most 3.2 ns, at slow,
+  slow_cold and slow_rc_low (``bias``)
+* the loop's overshoot, 24.4 % against under 10 %, at fast_hot_low (``loop``)
+* the static phase error of the loop alone, 15.3 ps against at most 15 ps, at
+  slow (``loop``)
+
+6 Review runs
+-------------
+
+6.1 Stage mismatch of a four-cell segment
+   Bench ``segment`` (``make segment``) runs 30 mismatch samples of a drive
+   dummy, four starved cells and an end dummy with tap loads, with bias_gen
+   at a fixed VCTRL of 0.87 V (typical) and 1.05 V (slow). The stage
+   sigma/mean is 2.2 to 2.6 % at typical and 1.2 to 1.7 % at slow, against
+   the 1.5 % budget. Split across the samples, the part the four stages
+   share is 2.2 % at typical and 0.9 % at slow, and it comes from the bias
+   rails (VBN sigma 9.0 mV, VBP 5.4 mV). The loop cancels it, because the
+   column and the replica share one bias_gen. The local part is 1.25 % at
+   both corners, within budget. The row as written includes the shared part,
+   so it is listed as missed.
+
+6.2 Detector and pump over mismatch
+   Bench ``pump`` with 8 mismatch samples at slow, after its REF and FB
+   loads were brought to the loop's 3 fF (with 25 fF the bench's 530 ps
+   edges multiplied the input inverters' threshold mismatch): the
+   zero-charge offset exceeds 15 ps in 4 of 8 samples, worst 31.4 ps. The
+   edge shifts come from the detector's minimum-size latch gates and output
+   chains (6 to 12 ps an edge), and about 12 ps rms comes from the pump, the
+   buffer and the drivers. Doubling every detector device cut the spread by
+   20 % for 86 uW and was not adopted.

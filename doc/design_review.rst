@@ -201,9 +201,10 @@ README, each with the run that made it.
      - The pre-delay is a copy of the loop's clock driver and four starved
        cells at the head of ``tdc_line``, so it tracks the clock path and
        the replica carries it too.
-     - Block bench ``ctrl`` (latency and runt margin) at the four locked
-       and four crossed corners, outside CI; ``decode_error_lsb`` of the
-       column bench at every corner in CI.
+     - Block bench ``ctrl`` at the four locked and four crossed corners,
+       outside CI: latency 984 to 1026 ps (±21 ps about 1005 ps), runt
+       margin 231 ps or more. ``decode_error_lsb`` of the column bench at
+       every corner in CI.
    * - CR2
      - high
      - Detector and pump balance their charge with FB 10 ps late at
@@ -211,9 +212,11 @@ README, each with the run that made it.
        breaks before it makes.
      - Make-before-break on both switch pairs, and UP and DN pulses that
        end together.
-     - Block bench ``pump`` (zero-charge offset against VCTRL) at every
-       corner, outside CI; ``phase_error_ps`` of the column bench in CI and
-       the settled error of each ``dnl`` sample.
+     - Block bench ``pump`` at the eight corners, outside CI: within 10 ps
+       over VCTRL 0.5 to 1.3 V except 12.7 ps at slow_cold and 1.3 V.
+       Over 8 mismatch samples at slow, 4 exceed the 15 ps target (worst
+       31 ps), listed in ``signoff/pending``. ``phase_error_ps`` of the
+       column bench in CI.
    * - CR3
      - high
      - The loop gain and the 25 to 32 ns lag of the bias rails give about
@@ -221,9 +224,10 @@ README, each with the run that made it.
        of slewing across the flat top of the control curve.
      - A resistor in series with the loop capacitor puts a zero on the rail
        pole, and the bias generator has no flat top up to VDD.
-     - Block benches ``bias`` and ``loop`` outside CI; ``lock_ns`` and
-       ``overshoot_pct`` of the column bench's lock run at every corner in
-       CI.
+     - Block benches ``bias`` and ``loop`` outside CI: lock in 179 to
+       251 ns at typical, slow_cold and fast, but 24 % overshoot at fast
+       (listed in ``signoff/pending``). ``lock_ns`` and ``overshoot_pct`` of
+       the column bench's lock run at every corner in CI.
    * - CR4
      - high
      - Lock was taken within ±25 ps of zero, so a static error above 25 ps
@@ -241,8 +245,8 @@ README, each with the run that made it.
        that drive them.
      - Every tap from 1 to 31 carries a bare gate load equal to a monitor
        input.
-     - Block bench ``ctrl`` prints the spread of the tap intervals;
-       ``dnl`` row in CI.
+     - Block bench ``ctrl``: the 32 tap intervals agree within 0.15 to
+       0.40 ps at the eight corners. ``dnl`` row in CI.
    * - CR6
      - medium
      - The 20 ps print step pins ngspice's step, and the replica delay reads
@@ -282,7 +286,8 @@ README, each with the run that made it.
      - The static error comes from the lock run with the column idle. The
        event run prints the replica's error before, during and after the
        events and the shift between them.
-     - Column bench at every corner in CI (``activity_shift_ps``).
+     - Column bench at every corner in CI (``activity_shift_ps``, 0.9 ps
+       at typical in the first run of this design).
 
 4 Findings of the review of the revised plan
 --------------------------------------------
@@ -306,8 +311,9 @@ cases below.
      - The reset stays at VDD, the minimum delay, and the flat top is taken
        out of the bias generator.
      - ``start_periods`` and ``lock_periods`` of the column bench's lock
-       run at every corner in CI; block bench ``bias`` at the crossed
-       corners.
+       run at every corner in CI; block bench ``bias``: 0.83 T at slow_cold
+       and 0.84 T at slow against the 0.8 T budget, listed in
+       ``signoff/pending``.
    * - AR2
      - high
      - One RST_N for the column and the loop makes every column reset pull
@@ -334,7 +340,10 @@ cases below.
        about 0.2 mW.
      - Bare gate loads as dummies; the replica's sampler clocks as measured
        by the ``ctrl`` block bench.
-     - ``power_mw`` with its split at typical, in CI.
+     - ``power_mw`` with its split at typical, in CI: 1.44 mW in the first
+       run of this design, under the 1.5 mW limit but over the 1.3 mW
+       target (listed in ``signoff/pending``). Holding the replica's
+       sampler clocks high was rejected (design notes 2.9).
    * - AR6
      - medium
      - At slow the launch path falls 1.2 to 1.3 ns after RESET, longer than

@@ -1,0 +1,367 @@
+#!/usr/bin/env python3
+# =============================================================================
+# tdc_line.py  drawn column line of the TDC
+# =============================================================================
+# Devices are drawn from kit layers with klayout.db, because the kit's KLayout
+# PCells have no Python modules here and plain rectangles reach DRC and LVS
+# sooner than Magic's generators driven from Tcl.
+
+import argparse
+import os
+from pathlib import Path
+
+import klayout.db as db
+import klayout.lay as lay
+
+# -----------------------------------------------------------------------------
+# Layers
+# -----------------------------------------------------------------------------
+LAYERS = {
+    "nwell":      (64, 20),
+    "diff":       (65, 20),
+    "tap":        (65, 44),
+    "poly":       (66, 20),
+    "licon":      (66, 44),
+    "li":         (67, 20),
+    "mcon":       (67, 44),
+    "met1":       (68, 20),
+    "met1_label": (68, 5),
+    "met1_pin":   (68, 16),
+    "via":        (68, 44),
+    "met2":       (69, 20),
+    "met2_label": (69, 5),
+    "met2_pin":   (69, 16),
+    "nsdm":       (93, 44),
+    "psdm":       (94, 20),
+    "npc":        (95, 20),
+    "lvtn":       (125, 44),
+    "boundary":   (235, 4),
+}
+
+# -----------------------------------------------------------------------------
+# Rules in use (um)
+# -----------------------------------------------------------------------------
+CONTACT      = 0.17     # licon and mcon
+VIA          = 0.15
+SD           = 0.30     # source or drain column between gates
+ENDCAP       = 0.13     # poly past diffusion
+LICON_PITCH  = 0.34
+MCON_PITCH   = 0.36
+PAD          = 0.33     # poly and li around a poly contact
+METAL_PAD    = 0.32     # met1 around an mcon with a via on top
+TRACK        = 0.29     # met1 track over a row of mcons
+STRAP        = 0.30     # met2 bias strap
+
+# -----------------------------------------------------------------------------
+# Starved cell floorplan (um)
+# -----------------------------------------------------------------------------
+CELL_HEIGHT  = 9.45
+CELL_WIDTH   = 12.68
+RAIL         = 0.48
+
+NMOS_TOP     = 3.65
+ROW_VBN      = 4.035
+ROW_RESET    = 4.535
+ROW_SIGNAL   = 5.035
+ROW_VBP      = 5.535
+PMOS_BOTTOM  = 5.92
+
+NWELL_BOTTOM = 5.30
+NSDM_TOP     = 3.95
+PSDM_BOTTOM  = 5.60
+PSDM_TOP     = 8.82
+SUB_IMPLANT  = 0.555
+
+FOOT_ROW     = {"FOOT1": 2.60, "FOOT2": 2.90}
+HEAD_ROW     = 7.20
+
+# Starving devices are folded into equal fingers with their source at both
+# ends, and the switches and the reset device have one finger each.
+DEVICES = {
+    #       kind   lvt    W      L     fingers  left
+    "M1": ("p",  True,  11.0,  0.44, 4,       0.30),
+    "M2": ("p",  False, 2.4,   0.15, 1,       3.91),
+    "M6": ("p",  False, 2.4,   0.15, 1,       5.06),
+    "M5": ("p",  True,  18.2,  0.44, 8,       6.16),
+    "M4": ("n",  False, 5.9,   0.42, 2,       1.82),
+    "M3": ("n",  True,  1.6,   0.15, 1,       3.91),
+    "M7": ("n",  True,  1.2,   0.15, 1,       5.06),
+    "M9": ("n",  False, 0.6,   0.15, 1,       6.16),
+    "M8": ("n",  False, 10.1,  0.42, 4,       7.26),
+}
+
+
+def nm(value):
+    return int(round(value * 1000))
+
+
+class Sheet:
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell = cell
+        self.index = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
+
+    def box(self, layer, x0, y0, x1, y1):
+        self.cell.shapes(self.index[layer]).insert(
+            db.Box(nm(min(x0, x1)), nm(min(y0, y1)), nm(max(x0, x1)), nm(max(y0, y1))))
+
+    def square(self, layer, x, y, size):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def text(self, layer, name, x, y):
+        self.cell.shapes(self.index[layer]).insert(db.Text(name, db.Trans(nm(x), nm(y))))
+
+    def port(self, metal, name, x0, y0, x1, y1):
+        self.box(metal + "_pin", x0, y0, x1, y1)
+        self.text(metal + "_pin", name, (x0 + x1) / 2, (y0 + y1) / 2)
+        self.text(metal + "_label", name, (x0 + x1) / 2, (y0 + y1) / 2)
+
+    # -------------------------------------------------------------------------
+    # Contacts
+    # -------------------------------------------------------------------------
+    def poly_contact(self, x, y, metal=False, via=False):
+        self.square("poly", x, y, PAD)
+        self.square("licon", x, y, CONTACT)
+        self.square("npc", x, y, CONTACT + 0.2)
+        self.square("li", x, y, PAD)
+        if metal or via:
+            self.square("mcon", x, y, CONTACT)
+            self.square("met1", x, y, METAL_PAD if via else TRACK)
+        if via:
+            self.square("via", x, y, VIA)
+
+    def column_mcon(self, x, y):
+        self.square("mcon", x, y, CONTACT)
+
+    # -------------------------------------------------------------------------
+    # Transistor from layers
+    # -------------------------------------------------------------------------
+    def transistor(self, left, bottom, width, length, fingers):
+        """Draws the diffusion, gates and contacted columns and returns their places."""
+        pitch = length + SD
+        right = left + fingers * length + (fingers + 1) * SD
+        top = bottom + width
+        self.box("diff", left, bottom, right, top)
+
+        count = int((width - 0.2 - CONTACT) / LICON_PITCH + 1e-9) + 1
+        span = CONTACT + (count - 1) * LICON_PITCH
+        first = bottom + round((width - span) / 2 / 0.005) * 0.005
+
+        columns = []
+        for k in range(fingers + 1):
+            centre = left + k * pitch + SD / 2
+            for n in range(count):
+                y = first + n * LICON_PITCH
+                self.box("licon", centre - CONTACT / 2, y, centre + CONTACT / 2, y + CONTACT)
+            li_bottom = first - 0.08
+            li_top = first + span + 0.08
+            self.box("li", centre - CONTACT / 2, li_bottom, centre + CONTACT / 2, li_top)
+            columns.append((centre, li_bottom, li_top))
+
+        gates = [left + SD + k * pitch for k in range(fingers)]
+        return {"left": left, "right": right, "bottom": bottom, "top": top,
+                "length": length, "columns": columns, "gates": gates}
+
+    def gate(self, device, y0, y1):
+        for x in device["gates"]:
+            self.box("poly", x, y0, x + device["length"], y1)
+
+    def column_li(self, device, k, y):
+        centre, li_bottom, li_top = device["columns"][k]
+        self.box("li", centre - CONTACT / 2, min(y, li_bottom), centre + CONTACT / 2, max(y, li_top))
+
+
+# -----------------------------------------------------------------------------
+# Starved cell
+# -----------------------------------------------------------------------------
+def draw_starved_cell(layout):
+    cell = layout.create_cell("starved_cell")
+    sheet = Sheet(layout, cell)
+    width, height = CELL_WIDTH, CELL_HEIGHT
+
+    # rails and taps
+    sheet.box("met1", 0, 0, width, RAIL)
+    sheet.box("met1", 0, height - RAIL, width, height)
+    tap_rows = {"VSS": (0.125, 0.14), "VDD": (height - 0.47, 0.18)}
+    for net, (bottom, inset) in tap_rows.items():
+        sheet.box("tap", inset, bottom, width - inset, bottom + 0.29)
+        sheet.box("li", 0, bottom, width, bottom + 0.29)
+        x = inset + 0.12
+        while x + CONTACT <= width - inset - 0.12 + 1e-9:
+            sheet.box("licon", x, bottom + 0.06, x + CONTACT, bottom + 0.06 + CONTACT)
+            x += LICON_PITCH
+        x = 0.18
+        while x + CONTACT <= width - 0.1 + 1e-9:
+            sheet.box("mcon", x, bottom + 0.06, x + CONTACT, bottom + 0.06 + CONTACT)
+            x += MCON_PITCH
+
+    # wells and implants
+    sheet.box("psdm", 0, 0, width, SUB_IMPLANT)
+    sheet.box("nsdm", 0, SUB_IMPLANT, width, NSDM_TOP)
+    sheet.box("psdm", 0, PSDM_BOTTOM, width, PSDM_TOP)
+    sheet.box("nsdm", 0, PSDM_TOP, width, height)
+    sheet.box("nwell", 0, NWELL_BOTTOM, width, height)
+
+    # devices
+    devices = {}
+    for name, (kind, lvt, total, length, fingers, left) in DEVICES.items():
+        finger = round(total / fingers, 3)
+        bottom = PMOS_BOTTOM if kind == "p" else NMOS_TOP - finger
+        devices[name] = sheet.transistor(left, bottom, finger, length, fingers)
+
+    # threshold implant
+    m1, m5, m3, m7 = devices["M1"], devices["M5"], devices["M3"], devices["M7"]
+    sheet.box("lvtn", 0, PMOS_BOTTOM - 0.18, m1["right"] + 0.10, PSDM_TOP + 0.03)
+    sheet.box("lvtn", m5["left"] - 0.10, PMOS_BOTTOM - 0.18, width, PSDM_TOP + 0.03)
+    sheet.box("lvtn", m3["left"] - 0.10, m3["bottom"] - 0.18, m7["right"] + 0.10, NMOS_TOP + 0.18)
+
+    # gates
+    for name in ("M1", "M5"):
+        device = devices[name]
+        sheet.gate(device, ROW_VBP - PAD / 2, device["top"] + ENDCAP)
+        sheet.box("poly", device["gates"][0], ROW_VBP - PAD / 2,
+                  device["gates"][-1] + device["length"], ROW_VBP + PAD / 2)
+        sheet.poly_contact(device["columns"][len(device["columns"]) // 2][0], ROW_VBP, via=True)
+    for name in ("M4", "M8"):
+        device = devices[name]
+        sheet.gate(device, device["bottom"] - ENDCAP, ROW_VBN + PAD / 2)
+        sheet.box("poly", device["gates"][0], ROW_VBN - PAD / 2,
+                  device["gates"][-1] + device["length"], ROW_VBN + PAD / 2)
+        sheet.poly_contact(device["columns"][len(device["columns"]) // 2][0], ROW_VBN, via=True)
+
+    # The input and X gates run from the NMOS to the PMOS, and their contacts
+    # sit left of the gate so that the drain column can pass on the right.
+    for upper, lower in (("M2", "M3"), ("M6", "M7")):
+        x = devices[upper]["gates"][0]
+        sheet.box("poly", x, devices[lower]["bottom"] - ENDCAP, x + 0.15, devices[upper]["top"] + ENDCAP)
+        sheet.box("poly", x + 0.15 - PAD - 0.16, ROW_SIGNAL - PAD / 2, x + 0.15, ROW_SIGNAL + PAD / 2)
+        sheet.poly_contact(x + 0.075 - 0.25, ROW_SIGNAL, metal=True)
+
+    m9 = devices["M9"]
+    sheet.gate(m9, m9["bottom"] - ENDCAP, ROW_RESET)
+    sheet.poly_contact(m9["gates"][0] + 0.075, ROW_RESET, via=True)
+
+    # supplies
+    for name, columns in (("M1", (0, 2, 4)), ("M5", (0, 2, 4, 6, 8))):
+        for k in columns:
+            sheet.column_li(devices[name], k, height - 0.47)
+    for name, columns in (("M4", (0, 2)), ("M8", (0, 2, 4)), ("M9", (1,))):
+        for k in columns:
+            sheet.column_li(devices[name], k, 0.415)
+
+    # X and OUT columns through the channel
+    for upper, lower in (("M2", "M3"), ("M6", "M7")):
+        centre, li_bottom, _ = devices[lower]["columns"][1]
+        _, _, li_top = devices[upper]["columns"][1]
+        sheet.box("li", centre - CONTACT / 2, li_bottom, centre + CONTACT / 2, li_top)
+        sheet.column_mcon(centre, ROW_SIGNAL)
+
+    # OUT of the reset device joins M7 in li
+    out_column, m9_out = devices["M7"]["columns"][1], m9["columns"][0]
+    sheet.box("li", out_column[0] - CONTACT / 2, m9_out[1], m9_out[0] + CONTACT / 2, m9_out[2])
+
+    # internal nodes in met1
+    internal = {
+        "FOOT1": (FOOT_ROW["FOOT1"], [("M4", 1), ("M3", 0)]),
+        "FOOT2": (FOOT_ROW["FOOT2"], [("M7", 0), ("M8", 1), ("M8", 3)]),
+        "HEAD1": (HEAD_ROW, [("M1", 1), ("M1", 3), ("M2", 0)]),
+        "HEAD2": (HEAD_ROW, [("M6", 0), ("M5", 1), ("M5", 3), ("M5", 5), ("M5", 7)]),
+    }
+    for net, (y, taps) in internal.items():
+        xs = [devices[name]["columns"][k][0] for name, k in taps]
+        for x in xs:
+            sheet.column_mcon(x, y)
+        sheet.box("met1", min(xs) - 0.145, y - TRACK / 2, max(xs) + 0.145, y + TRACK / 2)
+
+    # signal track, IN and OUT at one height on both edges
+    x_in = devices["M2"]["gates"][0] + 0.075 - 0.25
+    x_node = devices["M2"]["columns"][1][0]
+    x_gate = devices["M6"]["gates"][0] + 0.075 - 0.25
+    x_out = devices["M6"]["columns"][1][0]
+    low, high = ROW_SIGNAL - TRACK / 2, ROW_SIGNAL + TRACK / 2
+    sheet.box("met1", 0, low, x_in + 0.145, high)
+    sheet.box("met1", x_node - 0.145, low, x_gate + 0.145, high)
+    sheet.box("met1", x_out - 0.145, low, width, high)
+
+    # bias and reset straps
+    straps = {"VBN": ROW_VBN, "RESET": ROW_RESET, "VBP": ROW_VBP}
+    for net, y in straps.items():
+        sheet.box("met2", 0, y - STRAP / 2, width, y + STRAP / 2)
+
+    # ports
+    sheet.port("met1", "IN", 0, low, 0.30, high)
+    sheet.port("met1", "OUT", width - 0.30, low, width, high)
+    for net, y in straps.items():
+        sheet.port("met2", net, 0, y - STRAP / 2, 0.50, y + STRAP / 2)
+    sheet.port("met1", "VSS", 0, 0, 0.50, RAIL)
+    sheet.port("met1", "VDD", 0, height - RAIL, 0.50, height)
+
+    sheet.box("boundary", 0, 0, width, height)
+    return cell
+
+
+# -----------------------------------------------------------------------------
+# Abutment check row
+# -----------------------------------------------------------------------------
+def draw_row(layout, leaf, count):
+    cell = layout.create_cell(f"starved_row{count}")
+    for k in range(count):
+        cell.insert(db.CellInstArray(leaf.cell_index(), db.Trans(nm(k * CELL_WIDTH), 0)))
+
+    sheet = Sheet(layout, cell)
+    width = count * CELL_WIDTH
+    low, high = ROW_SIGNAL - TRACK / 2, ROW_SIGNAL + TRACK / 2
+    sheet.port("met1", "IN", 0, low, 0.30, high)
+    sheet.port("met1", "OUT", width - 0.30, low, width, high)
+    for net, y in (("VBN", ROW_VBN), ("RESET", ROW_RESET), ("VBP", ROW_VBP)):
+        sheet.port("met2", net, 0, y - STRAP / 2, 0.50, y + STRAP / 2)
+    sheet.port("met1", "VSS", 0, 0, 0.50, RAIL)
+    sheet.port("met1", "VDD", 0, CELL_HEIGHT - RAIL, 0.50, CELL_HEIGHT)
+    sheet.box("boundary", 0, 0, width, CELL_HEIGHT)
+    return cell
+
+
+# -----------------------------------------------------------------------------
+# Pictures
+# -----------------------------------------------------------------------------
+def render(gds, cell_name, png, pixels):
+    view = lay.LayoutView()
+    view.load_layout(str(gds), True)
+    properties = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
+    view.load_layer_props(str(properties))
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+    layout = view.cellview(0).layout()
+    view.select_cell(layout.cell(cell_name).cell_index(), 0)
+    view.max_hier()
+    view.zoom_fit()
+    box = layout.cell(cell_name).dbbox()
+    height = max(120, int(pixels * box.height() / box.width()))
+    view.save_image(str(png), pixels, height)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--out", default="build/layout/tdc_line.gds")
+    parser.add_argument("--png", default="", help="folder for pictures of the cell and the row")
+    args = parser.parse_args()
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    leaf = draw_starved_cell(layout)
+    draw_row(layout, leaf, 4)
+
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(out))
+
+    if args.png:
+        folder = Path(args.png)
+        folder.mkdir(parents=True, exist_ok=True)
+        render(out, "starved_cell", folder / "starved_cell.png", 600)
+        render(out, "starved_row4", folder / "starved_row4.png", 1200)
+
+
+if __name__ == "__main__":
+    main()
