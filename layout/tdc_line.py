@@ -31,10 +31,14 @@ LAYERS = {
     "met2":       (69, 20),
     "met2_label": (69, 5),
     "met2_pin":   (69, 16),
+    "via2":       (69, 44),
+    "met3":       (70, 20),
     "nsdm":       (93, 44),
     "psdm":       (94, 20),
     "npc":        (95, 20),
     "lvtn":       (125, 44),
+    "hvtp":       (78, 44),
+    "areaid_sc":  (81, 4),
     "boundary":   (235, 4),
 }
 
@@ -43,6 +47,7 @@ LAYERS = {
 # -----------------------------------------------------------------------------
 CONTACT      = 0.17     # licon and mcon
 VIA          = 0.15
+VIA2         = 0.20
 SD           = 0.30     # source or drain column between gates
 ENDCAP       = 0.13     # poly past diffusion
 LICON_PITCH  = 0.34
@@ -51,6 +56,7 @@ PAD          = 0.33     # poly and li around a poly contact
 METAL_PAD    = 0.32     # met1 around an mcon with a via on top
 TRACK        = 0.29     # met1 track over a row of mcons
 STRAP        = 0.30     # met2 bias strap
+DROP         = 0.34     # met3 tap wire
 
 # -----------------------------------------------------------------------------
 # Starved cell floorplan (um)
@@ -88,6 +94,34 @@ DEVICES = {
     "M7": ("n",  True,  1.2,   0.15, 1,       5.06),
     "M9": ("n",  False, 0.6,   0.15, 1,       6.16),
     "M8": ("n",  False, 10.1,  0.42, 4,       7.26),
+}
+
+
+# -----------------------------------------------------------------------------
+# Line and sampler floorplan (um)
+# -----------------------------------------------------------------------------
+PRE_DELAY    = 7
+LINE_TAPS    = 33
+JUNCTIONS    = ([f"pre{k}" for k in range(1, PRE_DELAY + 1)]
+                + [f"tap{k}" for k in range(LINE_TAPS)])
+
+KIT_GDS      = "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
+SAMPLER      = "sky130_fd_sc_hd__dfxtp_1"
+SAMPLER_GAP  = ["sky130_fd_sc_hd__tapvpwrvgnd_1", "sky130_fd_sc_hd__fill_8",
+                "sky130_fd_sc_hd__fill_2"]
+SITE_HEIGHT  = 2.72
+D_PIN        = (1.51, 0.89)     # mcon on the D pin, kit cell coordinates
+SAMPLER_TOP  = -0.19            # keeps the kit's nsdm off the line's substrate taps
+
+# Kit layers across the slot left after the gap cells, because the line pitch
+# is no whole number of sites.
+SLOT_LAYERS = {
+    "nsdm":  [(-0.19, 1.015)],
+    "psdm":  [(1.355, 2.91)],
+    "hvtp":  [(1.25, 2.72)],
+    "nwell": [(1.305, 2.91)],
+    "li":    [(-0.085, 0.085), (2.635, 2.805)],
+    "met1":  [(-0.24, 0.24), (2.48, 2.96)],
 }
 
 
@@ -303,6 +337,16 @@ def draw_starved_cell(layout):
 # -----------------------------------------------------------------------------
 # Abutment check row
 # -----------------------------------------------------------------------------
+def row_ports(sheet, width, first, last):
+    low, high = ROW_SIGNAL - TRACK / 2, ROW_SIGNAL + TRACK / 2
+    sheet.port("met1", first, 0, low, 0.30, high)
+    sheet.port("met1", last, width - 0.30, low, width, high)
+    for net, y in (("VBN", ROW_VBN), ("RESET", ROW_RESET), ("VBP", ROW_VBP)):
+        sheet.port("met2", net, 0, y - STRAP / 2, 0.50, y + STRAP / 2)
+    sheet.port("met1", "VSS", 0, 0, 0.50, RAIL)
+    sheet.port("met1", "VDD", 0, CELL_HEIGHT - RAIL, 0.50, CELL_HEIGHT)
+
+
 def draw_row(layout, leaf, count):
     cell = layout.create_cell(f"starved_row{count}")
     for k in range(count):
@@ -310,21 +354,105 @@ def draw_row(layout, leaf, count):
 
     sheet = Sheet(layout, cell)
     width = count * CELL_WIDTH
-    low, high = ROW_SIGNAL - TRACK / 2, ROW_SIGNAL + TRACK / 2
-    sheet.port("met1", "IN", 0, low, 0.30, high)
-    sheet.port("met1", "OUT", width - 0.30, low, width, high)
-    for net, y in (("VBN", ROW_VBN), ("RESET", ROW_RESET), ("VBP", ROW_VBP)):
-        sheet.port("met2", net, 0, y - STRAP / 2, 0.50, y + STRAP / 2)
-    sheet.port("met1", "VSS", 0, 0, 0.50, RAIL)
-    sheet.port("met1", "VDD", 0, CELL_HEIGHT - RAIL, 0.50, CELL_HEIGHT)
+    row_ports(sheet, width, "IN", "OUT")
     sheet.box("boundary", 0, 0, width, CELL_HEIGHT)
+    return cell
+
+
+# -----------------------------------------------------------------------------
+# Line row
+# -----------------------------------------------------------------------------
+def draw_line_row(layout, leaf):
+    """Pre-delay, drive dummy, 32 line cells and end dummy, all in one orientation."""
+    cell = layout.create_cell("line_row")
+    count = len(JUNCTIONS) + 1
+    for k in range(count):
+        cell.insert(db.CellInstArray(leaf.cell_index(), db.Trans(nm(k * CELL_WIDTH), 0)))
+
+    sheet = Sheet(layout, cell)
+    width = count * CELL_WIDTH
+    for k, net in enumerate(JUNCTIONS, start=1):
+        sheet.text("met1_label", net, k * CELL_WIDTH, ROW_SIGNAL)
+
+    row_ports(sheet, width, "pre0", "tail")
+    sheet.box("boundary", 0, 0, width, CELL_HEIGHT)
+    return cell
+
+
+# -----------------------------------------------------------------------------
+# Sampler row
+# -----------------------------------------------------------------------------
+def copy_kit_cells(layout, names):
+    kit = db.Layout()
+    kit.read(str(Path(os.environ["PDK_ROOT"]) / KIT_GDS))
+    cells = {}
+    for name in names:
+        cells[name] = layout.create_cell(name)
+        cells[name].copy_tree(kit.cell(name))
+    return cells
+
+
+def draw_sampler_row(layout):
+    """Kit flip-flops in kit orientation, each D pin at its tap's junction."""
+    kit = copy_kit_cells(layout, [SAMPLER] + SAMPLER_GAP)
+    cell = layout.create_cell("sampler_row")
+    sheet = Sheet(layout, cell)
+
+    first = (PRE_DELAY + 1) * CELL_WIDTH - D_PIN[0]
+    for k in range(LINE_TAPS):
+        x = first + k * CELL_WIDTH
+        for name in [SAMPLER] + SAMPLER_GAP:
+            cell.insert(db.CellInstArray(kit[name].cell_index(), db.Trans(nm(x), 0)))
+            x += kit[name].dbbox_per_layer(sheet.index["areaid_sc"]).width()
+
+        if k < LINE_TAPS - 1:
+            slot = first + (k + 1) * CELL_WIDTH
+            for layer, spans in SLOT_LAYERS.items():
+                for y0, y1 in spans:
+                    sheet.box(layer, x, y0, slot, y1)
+    return cell
+
+
+def draw_tap_drop(layout):
+    """One tap wire: via stack on the line track, met3 drop, via stack on D."""
+    cell = layout.create_cell("tap_drop")
+    sheet = Sheet(layout, cell)
+    bottom = SAMPLER_TOP - D_PIN[1] - ROW_SIGNAL
+
+    for y in (0, bottom):
+        sheet.square("via", 0, y, VIA)
+        sheet.box("met2", -0.185, y - 0.14, 0.185, y + 0.14)
+        sheet.square("via2", 0, y, VIA2)
+    sheet.box("met3", -DROP / 2, bottom - DROP / 2, DROP / 2, DROP / 2)
+    sheet.square("mcon", 0, bottom, CONTACT)
+    sheet.box("met1", -0.16, bottom - 0.14, 0.16, bottom + 0.14)
+    return cell
+
+
+def draw_line_samplers(layout, line, samplers, drop):
+    cell = layout.create_cell("line_samplers")
+    cell.insert(db.CellInstArray(line.cell_index(), db.Trans()))
+    cell.insert(db.CellInstArray(samplers.cell_index(), db.Trans(db.Trans.M0, 0, nm(SAMPLER_TOP))))
+    for k in range(LINE_TAPS):
+        x = (PRE_DELAY + 1 + k) * CELL_WIDTH
+        cell.insert(db.CellInstArray(drop.cell_index(), db.Trans(nm(x), nm(ROW_SIGNAL))))
+
+    # The sampler supply is a port of its own until the spine and the supply
+    # straps are drawn.
+    sheet = Sheet(layout, cell)
+    width = line.dbbox().width()
+    row_ports(sheet, width, "pre0", "tail")
+    rail = SAMPLER_TOP - SITE_HEIGHT
+    left = (PRE_DELAY + 1) * CELL_WIDTH - D_PIN[0]
+    sheet.port("met1", "VPWR", left, rail - RAIL / 2, left + 0.50, rail + RAIL / 2)
+    sheet.box("boundary", 0, rail - RAIL / 2, width, CELL_HEIGHT)
     return cell
 
 
 # -----------------------------------------------------------------------------
 # Pictures
 # -----------------------------------------------------------------------------
-def render(gds, cell_name, png, pixels):
+def render(gds, cell_name, png, pixels, window=None):
     view = lay.LayoutView()
     view.load_layout(str(gds), True)
     properties = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
@@ -335,8 +463,8 @@ def render(gds, cell_name, png, pixels):
     layout = view.cellview(0).layout()
     view.select_cell(layout.cell(cell_name).cell_index(), 0)
     view.max_hier()
-    view.zoom_fit()
-    box = layout.cell(cell_name).dbbox()
+    box = window or layout.cell(cell_name).dbbox()
+    view.zoom_box(box)
     height = max(120, int(pixels * box.height() / box.width()))
     view.save_image(str(png), pixels, height)
 
@@ -351,6 +479,8 @@ def main():
     layout.dbu = 0.001
     leaf = draw_starved_cell(layout)
     draw_row(layout, leaf, 4)
+    line = draw_line_row(layout, leaf)
+    draw_line_samplers(layout, line, draw_sampler_row(layout), draw_tap_drop(layout))
 
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
@@ -361,6 +491,10 @@ def main():
         folder.mkdir(parents=True, exist_ok=True)
         render(out, "starved_cell", folder / "starved_cell.png", 600)
         render(out, "starved_row4", folder / "starved_row4.png", 1200)
+        render(out, "line_samplers", folder / "line_samplers.png", 2400)
+        left = (PRE_DELAY + 1) * CELL_WIDTH - 1.0
+        detail = db.DBox(left, SAMPLER_TOP - SITE_HEIGHT - 0.5, left + 3 * CELL_WIDTH + 2.0, CELL_HEIGHT + 0.2)
+        render(out, "line_samplers", folder / "line_samplers_detail.png", 1400, detail)
 
 
 if __name__ == "__main__":
