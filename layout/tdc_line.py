@@ -33,6 +33,8 @@ LAYERS = {
     "met2_pin":   (69, 16),
     "via2":       (69, 44),
     "met3":       (70, 20),
+    "met3_label": (70, 5),
+    "met3_pin":   (70, 16),
     "nsdm":       (93, 44),
     "psdm":       (94, 20),
     "npc":        (95, 20),
@@ -109,9 +111,25 @@ KIT_GDS      = "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
 SAMPLER      = "sky130_fd_sc_hd__dfxtp_1"
 SAMPLER_GAP  = ["sky130_fd_sc_hd__tapvpwrvgnd_1", "sky130_fd_sc_hd__fill_8",
                 "sky130_fd_sc_hd__fill_2"]
+SPINE_BUFFER = "sky130_fd_sc_hd__clkbuf_8"
+COUNTER_GAP  = ["sky130_fd_sc_hd__tapvpwrvgnd_1", "sky130_fd_sc_hd__fill_4",
+                "sky130_fd_sc_hd__fill_2", "sky130_fd_sc_hd__fill_1"]
+COUNTERS     = [f"CNT{k}" for k in range(8)] + ["PAR"]
+COUNTER_PITCH = 11.04
 SITE_HEIGHT  = 2.72
-D_PIN        = (1.51, 0.89)     # mcon on the D pin, kit cell coordinates
 SAMPLER_TOP  = -0.19            # keeps the kit's nsdm off the line's substrate taps
+
+# The buffer sits after tap sampler 11, so that with the nine counter and
+# parity samplers each arm of the spine carries 21 clock pins.
+CENTRE_SLOT  = 11
+
+# Contacts on kit pins, kit cell coordinates
+D_PIN        = (1.51, 0.89)
+CLK_PIN      = (0.265, 1.45)
+Q_PIN        = (7.06, 0.55)
+BUFFER_IN    = (0.24, 1.00)
+BUFFER_OUT   = (4.00, 4.40)     # two contacts on X, at the CLK pin height
+TRUNK        = (1.31, 2.31)     # met2 spine, kit cell coordinates
 
 # Kit layers across the slot left after the gap cells, because the line pitch
 # is no whole number of sites.
@@ -123,6 +141,7 @@ SLOT_LAYERS = {
     "li":    [(-0.085, 0.085), (2.635, 2.805)],
     "met1":  [(-0.24, 0.24), (2.48, 2.96)],
 }
+BUFFER_NPC   = (0.975, 1.345)
 
 
 def nm(value):
@@ -166,6 +185,19 @@ class Sheet:
 
     def column_mcon(self, x, y):
         self.square("mcon", x, y, CONTACT)
+
+    def pin_contact(self, x, y):
+        self.square("mcon", x, y, CONTACT)
+        self.box("met1", x - 0.16, y - 0.14, x + 0.16, y + 0.14)
+        self.square("via", x, y, VIA)
+
+    def via_stack(self, x, y, metal=True):
+        if metal:
+            self.pin_contact(x, y)
+        else:
+            self.square("via", x, y, VIA)
+        self.box("met2", x - 0.185, y - 0.14, x + 0.185, y + 0.14)
+        self.square("via2", x, y, VIA2)
 
     # -------------------------------------------------------------------------
     # Transistor from layers
@@ -393,24 +425,71 @@ def copy_kit_cells(layout, names):
 
 
 def draw_sampler_row(layout):
-    """Kit flip-flops in kit orientation, each D pin at its tap's junction."""
-    kit = copy_kit_cells(layout, [SAMPLER] + SAMPLER_GAP)
+    """Kit flip-flops in kit orientation with the spine buffer, each tap D pin at its junction."""
+    kit = copy_kit_cells(layout, [SAMPLER, SPINE_BUFFER] + sorted(set(SAMPLER_GAP + COUNTER_GAP)))
     cell = layout.create_cell("sampler_row")
     sheet = Sheet(layout, cell)
 
+    def width(name):
+        return kit[name].dbbox_per_layer(sheet.index["areaid_sc"]).width()
+
+    def place(names, x):
+        for name in names:
+            cell.insert(db.CellInstArray(kit[name].cell_index(), db.Trans(nm(x), 0)))
+            x += width(name)
+        return x
+
+    # counter and parity samplers
     first = (PRE_DELAY + 1) * CELL_WIDTH - D_PIN[0]
+    flops = [first - (len(COUNTERS) - k) * COUNTER_PITCH for k in range(len(COUNTERS))]
+    for x in flops:
+        place([SAMPLER] + COUNTER_GAP, x)
+        sheet.via_stack(x + D_PIN[0], D_PIN[1])
+        sheet.box("met3", x + D_PIN[0] - DROP / 2, D_PIN[1] - DROP / 2,
+                  x + D_PIN[0] + DROP / 2, SITE_HEIGHT + RAIL / 2)
+
+    # tap samplers and spine buffer
     for k in range(LINE_TAPS):
         x = first + k * CELL_WIDTH
-        for name in [SAMPLER] + SAMPLER_GAP:
-            cell.insert(db.CellInstArray(kit[name].cell_index(), db.Trans(nm(x), 0)))
-            x += kit[name].dbbox_per_layer(sheet.index["areaid_sc"]).width()
+        gap = SAMPLER_GAP
+        if k == CENTRE_SLOT - 1:
+            gap = [SAMPLER_GAP[1], SAMPLER_GAP[0], SAMPLER_GAP[2]]
+        elif k == CENTRE_SLOT:
+            gap = [SPINE_BUFFER]
+        end = place([SAMPLER] + gap, x)
+        flops.append(x)
 
         if k < LINE_TAPS - 1:
             slot = first + (k + 1) * CELL_WIDTH
             for layer, spans in SLOT_LAYERS.items():
                 for y0, y1 in spans:
-                    sheet.box(layer, x, y0, slot, y1)
-    return cell
+                    sheet.box(layer, end, y0, slot, y1)
+
+        # The buffer's npc and the next flip-flop's are closer than the
+        # spacing rule across the slot, so they are merged.
+        if k == CENTRE_SLOT:
+            sheet.box("npc", end, BUFFER_NPC[0], slot, BUFFER_NPC[1])
+
+    # Q to the row's outer edge
+    for x in flops:
+        sheet.via_stack(x + Q_PIN[0], Q_PIN[1])
+        sheet.box("met3", x + Q_PIN[0] - DROP / 2, Q_PIN[1] - DROP / 2,
+                  x + Q_PIN[0] + DROP / 2, SITE_HEIGHT + RAIL / 2)
+
+    # clock spine
+    for x in flops:
+        sheet.pin_contact(x + CLK_PIN[0], CLK_PIN[1])
+    sheet.box("met2", flops[0] + CLK_PIN[0] - 0.2, TRUNK[0], flops[-1] + CLK_PIN[0] + 0.2, TRUNK[1])
+    buffer = first + CENTRE_SLOT * CELL_WIDTH + width(SAMPLER)
+    xs = [buffer + x for x in BUFFER_OUT]
+    for x in xs:
+        sheet.column_mcon(x, CLK_PIN[1])
+        sheet.square("via", x, CLK_PIN[1], VIA)
+    sheet.box("met1", xs[0] - 0.16, CLK_PIN[1] - 0.14, xs[-1] + 0.16, CLK_PIN[1] + 0.14)
+    sheet.column_mcon(buffer + BUFFER_IN[0], BUFFER_IN[1])
+    sheet.box("met1", buffer + BUFFER_IN[0] - 0.16, BUFFER_IN[1] - 0.14,
+              buffer + BUFFER_IN[0] + 0.16, BUFFER_IN[1] + 0.14)
+    return cell, flops, buffer, end
 
 
 def draw_tap_drop(layout):
@@ -430,6 +509,7 @@ def draw_tap_drop(layout):
 
 
 def draw_line_samplers(layout, line, samplers, drop):
+    samplers, flops, buffer, end = samplers
     cell = layout.create_cell("line_samplers")
     cell.insert(db.CellInstArray(line.cell_index(), db.Trans()))
     cell.insert(db.CellInstArray(samplers.cell_index(), db.Trans(db.Trans.M0, 0, nm(SAMPLER_TOP))))
@@ -437,15 +517,32 @@ def draw_line_samplers(layout, line, samplers, drop):
         x = (PRE_DELAY + 1 + k) * CELL_WIDTH
         cell.insert(db.CellInstArray(drop.cell_index(), db.Trans(nm(x), nm(ROW_SIGNAL))))
 
-    # The sampler supply is a port of its own until the spine and the supply
-    # straps are drawn.
+    # sampler supply tied to VDD at both ends
     sheet = Sheet(layout, cell)
     width = line.dbbox().width()
-    row_ports(sheet, width, "pre0", "tail")
     rail = SAMPLER_TOP - SITE_HEIGHT
-    left = (PRE_DELAY + 1) * CELL_WIDTH - D_PIN[0]
-    sheet.port("met1", "VPWR", left, rail - RAIL / 2, left + 0.50, rail + RAIL / 2)
-    sheet.box("boundary", 0, rail - RAIL / 2, width, CELL_HEIGHT)
+    bottom = rail - RAIL / 2
+    sheet.box("met1", 0, bottom, flops[0], rail + RAIL / 2)
+    sheet.box("met1", end, bottom, width, rail + RAIL / 2)
+    for x in (flops[0] / 2, (end + width) / 2):
+        sheet.via_stack(x, rail, metal=False)
+        sheet.via_stack(x, CELL_HEIGHT - RAIL / 2, metal=False)
+        sheet.box("met3", x - DROP / 2, rail - DROP / 2, x + DROP / 2, CELL_HEIGHT - RAIL / 2 + DROP / 2)
+
+    # ports
+    row_ports(sheet, width, "pre0", "tail")
+    counters = len(COUNTERS)
+    outputs = [f"CNT_Q{k}" for k in range(counters - 1)] + ["PAR_Q"]
+    for k in range(counters):
+        for name, offset in ((COUNTERS[k], D_PIN[0]), (outputs[k], Q_PIN[0])):
+            x = flops[k] + offset
+            sheet.port("met3", name, x - DROP / 2, bottom, x + DROP / 2, bottom + 0.30)
+    for k in range(LINE_TAPS):
+        x = flops[counters + k] + Q_PIN[0]
+        sheet.port("met3", f"TAP_Q{k}", x - DROP / 2, bottom, x + DROP / 2, bottom + 0.30)
+    x, y = buffer + BUFFER_IN[0], SAMPLER_TOP - BUFFER_IN[1]
+    sheet.port("met1", "CLK", x - 0.16, y - 0.14, x + 0.16, y + 0.14)
+    sheet.box("boundary", 0, bottom, width, CELL_HEIGHT)
     return cell
 
 
@@ -492,9 +589,15 @@ def main():
         render(out, "starved_cell", folder / "starved_cell.png", 600)
         render(out, "starved_row4", folder / "starved_row4.png", 1200)
         render(out, "line_samplers", folder / "line_samplers.png", 2400)
-        left = (PRE_DELAY + 1) * CELL_WIDTH - 1.0
-        detail = db.DBox(left, SAMPLER_TOP - SITE_HEIGHT - 0.5, left + 3 * CELL_WIDTH + 2.0, CELL_HEIGHT + 0.2)
-        render(out, "line_samplers", folder / "line_samplers_detail.png", 1400, detail)
+        bottom, top = SAMPLER_TOP - SITE_HEIGHT - 0.5, CELL_HEIGHT + 0.2
+        details = {
+            "detail":   (PRE_DELAY + 1) * CELL_WIDTH - 1.0,
+            "spine":    (PRE_DELAY + 1 + CENTRE_SLOT) * CELL_WIDTH - 8.0,
+            "counters": 0.0,
+        }
+        for name, left in details.items():
+            window = db.DBox(left, bottom, left + 3 * CELL_WIDTH + 2.0, top)
+            render(out, "line_samplers", folder / f"line_samplers_{name}.png", 1400, window)
 
 
 if __name__ == "__main__":
