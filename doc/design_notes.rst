@@ -248,6 +248,27 @@ wire), at the four corners and at ff, 1.7 V, 85 C.
    corners (about 0.17 a cycle at slow_cold to 0.3 at fast) is not fixed
    yet.
 
+3.11 Static phase error from spikes on VCTRL
+   The CI run's lock runs read 19.0 ps (slow) and 26.1 ps (slow_cold) of
+   static phase error, where bench ``pump`` gives 3 to 8 ps at the same lock
+   points with VCTRL held by a large capacitor. With the 50 kOhm zero
+   resistor in series with the loop capacitor, VCTRL itself carries only
+   wire capacitance, so every unbalanced part of a pump pulse swings it and
+   the switch currents with it. A loop run (bench ``loop``) with about
+   100 fF of MIM from VCTRL to VSS read 14.2 ps at slow_cold and 9.3 ps at
+   slow, with lock in 259 and 315 ns. That capacitor is not in the design
+   yet, and the run is the first recorded attempt at the row.
+
+3.12 Column span longer than the replica's
+   The column's span read 4022 to 4031 ps over the corners in the CI run
+   while the replica locked 11 to 26 ps over one period, so the column runs
+   about 10 ps longer than the replica. The samplers' clocks are the cause.
+   The clock gate stays open for one edge after each capture, so a STOP
+   that follows an event two cycles earlier launches the line while the
+   spine is high, and a dfxtp_1 loads its D 0.45 ps a stage more with its
+   clock high (note 2.9). The replica's samplers never see a clock. No fix
+   is in place yet.
+
 4 Tools
 -------
 

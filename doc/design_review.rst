@@ -261,7 +261,9 @@ README, each with the run that made it.
      - ``bypass=1``, the split column bench (characterisation, then the lock
        and event runs in parallel, at most two ngspice a bench) and
        ``signoff run -j 4``, so at most eight ngspice run at once.
-     - CI wall time in the README.
+     - CI wall time in the README: 4976 s with the longest bench at
+       58 minutes, against 70 and 45 minutes (listed in
+       ``signoff/pending``).
    * - CR8
      - medium
      - Single-line slips of the bench code (latency sign, counter off by
@@ -333,7 +335,8 @@ cases below.
      - high
      - Three ngspice a corner at four corners exhaust the 24 GB machine.
      - At most two ngspice a column bench and ``signoff run -j 4``.
-     - CI wall time in the README.
+     - CI wall time in the README; the CI run kept to eight ngspice at
+       once, each whole-IP run holding 2.25 GB.
    * - AR5
      - medium
      - The pre-delay in the replica, the driver copy and 31 dummy loads add

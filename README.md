@@ -35,42 +35,59 @@ voltages (VBN, VBP) reach the column. No figure is trimmed or calibrated.
 
 ## 1 Results
 
-Every figure below is from the schematic (no layout is drawn yet), from the
-clean-clone run of `.ci/run` on commit daeb9f3, which ran `signoff run
-signoff/tdc_column.toml` (benches `column`, `dnl` and `cp_buffer`). Rows that
-are not met stand in `signoff/pending` with their reasons.
+Every figure below is from the schematic (the line's drawing is not complete,
+so nothing is extracted yet), from the clean-clone run of `.ci/run` on commit
+335c516, which ran `signoff run -j 4` on `signoff/tdc_column.toml` (benches
+`column`, `dnl` and `cp_buffer`, and the planted buffer fault) and on
+`signoff/tdc_line.toml`. Rows that are not met stand in `signoff/pending`
+with their reasons.
 
 | Row | Limit | typical | slow | slow_cold | fast | Status |
 |---|---|---|---|---|---|---|
-| Whole column at typical, worst decode error (function_typical) | ≤ 1 LSB | 0.196 | | | | met |
-| Whole column, worst decode error | ≤ 1 LSB | 0.196 | 4.20 | 1.79 | — ² | open |
-| Whole column, events decoded of 32 | 32 | 32 | 32 ¹ | 32 ¹ | — ² | open |
-| Words with no STOP (project row) | 0 | 0 | 0 ¹ | 0 ¹ | — ² | open |
-| Column span, tap 0 to tap 32 | 3975 to 4025 ps | 4015 | 3378 ¹ | 3557 ¹ | — ² | open |
-| DLL static phase error | ≤ 15 ps | 17.2 | 23.1 | 40.2 | — ² | open |
-| Lock from reset | ≤ 1000 ns | 644 | not settled | not settled | — ² | open |
-| Locked replica delay | 0.9 to 1.1 periods | 1.004 | 1.006 ¹ | 1.010 ¹ | — ² | open |
-| Power at 1 MS/s | ≤ 1.5 mW | 1.20 | | | | met |
-| DNL, 8 mismatch samples | ≤ 0.75 LSB | | 0.30 | | | met |
+| Whole column at typical, worst decode error (function_typical) | ≤ 1 LSB | 0.193 | | | | met |
+| Whole column, worst decode error | ≤ 1 LSB | 0.193 | 0.809 | 0.791 | 0.167 | met |
+| Whole column, events decoded of 32 | 32 | 32 | 32 | 32 | 32 | met |
+| Words with no STOP (project row) | 0 | 0 | 0 | 0 | 0 | met |
+| Column span, tap 0 to tap 32 | 3975 to 4025 ps | 4022.3 | 4027.9 | 4031.1 | 4026.4 | open |
+| DLL static phase error | ≤ 15 ps | 11.3 | 19.0 | 26.1 | 11.3 | open |
+| Lock from reset | ≤ 1000 ns | 205 | 277 | 241 | 213 | met |
+| Locked replica delay | 0.9 to 1.1 periods | 1.003 | 1.005 | 1.007 | 1.003 | met |
+| Power at 1 MS/s | ≤ 1.5 mW | 1.44 | | | | met |
+| DNL, 8 mismatch samples | ≤ 0.75 LSB | | 0.592 | | | met |
 | Missing codes, 8 mismatch samples | 0 | | 0 | | | met |
-| Buffer phase margin | ≥ 60 deg | 76.4 | 78.0 | 74.0 | 75.3 | met |
+| Buffer phase margin | ≥ 60 deg | 75.8 | 77.8 | 73.8 | 74.1 | met |
+| Drawn line DNL (tdc_line) | ≤ 0.75 LSB | | | | | not drawn |
 | Model span, controller bench and reset, flow | | | | | | not built |
 
-¹ Printed by the bench, which then exits with an error because the loop never
-stays inside its 25 ps lock band, so the sign-off takes no value at that corner.
-² No value: the fast corner's whole-column run reached the bench's 90-minute
-limit before it finished.
+The lock run starts each corner from LOOP_RST_N with the column idle and
+lasts 420 ns after release. The loop starts at 0.64 (typical), 0.84 (slow),
+0.83 (slow_cold) and 0.50 (fast) periods and overshoots by 6.6, 0.1, 0.1 and
+25.4 %. The event run starts near lock with LOOP_RST_N inactive and the
+column's RST_N pulsed. The loop had been settled for 38 to 71 ns at the first
+STOP, and the replica's error moved by -0.2 to 1.1 ps while the events ran
+(one every other cycle). The power at typical splits into the loop (replica
+line with its pre-delay, detector, pump, buffer, bias) 1.29 mW, the clock
+driver and counter 0.13 mW, the column 0.014 mW and the front end 0.1 uW.
+Other figures of the same run at typical: sampler decision offset for a
+rising D 42.3 ps, front-end delay 133 ps, VCTRL at lock 0.874 V.
 
-The power at typical splits into the loop (replica line, detector, pump,
-buffer, bias) 1.05 mW, the clock driver and counter 0.14 mW, the column
-0.014 mW and the front end 0.1 uW. The loop's share is over its 0.85 mW
-budget. Other figures of the same runs: sampler decision offset for a
-rising D 45.8 ps (typical), front-end delay 133 ps (typical), VCTRL at lock
-0.717 V (typical), overshoot 15 % (typical).
+The span and phase-error rows are open. The static error is about 8 to
+18 ps more than the detector and pump give alone, because VCTRL spikes
+across the zero resistor with only wire capacitance on it. A loop run with
+about 100 fF on VCTRL brought slow_cold to 14.2 ps and slow to 9.3 ps, and
+is the next change. The column also runs about 10 ps longer than the
+replica, because its sampler clocks are high during part of a conversion
+that follows an event two cycles earlier.
 
-That CI run took 5404 s on this machine's 8 cores, most of it the four
-whole-column transients of 830 ns each, while other simulations shared the
-machine for its first 45 minutes.
+The DNL row's worst sample (0.592 LSB, sample 5 of 8 at slow) is its
+counter-boundary bin. The replica's settled phase error in the eight samples
+ran from -51 to +56 ps, which the detector and pump's offset over mismatch
+explains (design notes 6.2), and which passes into that bin.
+
+That CI run took 4976 s (83 minutes) on this machine's 8 cores, with at most
+eight ngspice at once, against a 70-minute aim. The column benches ran 48 to
+58 minutes each (fast the longest), their lock and event runs in parallel,
+and the eight DNL samples followed in two rounds of four.
 
 ## 2 Operation
 
@@ -130,7 +147,7 @@ The pins of `tdc_top`, the loop with one column, are listed below.
 With CLK running, LOOP_RST_N is held low for at least 8 ns, which brings the
 replica to its minimum delay (0.50 to 0.84 periods over the corners). After
 its release the loop settles within ±0.1 LSB of its final phase error in
-180 to 250 ns in the block runs at typical, slow_cold and fast. RST_N clears
+205 to 277 ns at the four corners (lock runs of the CI run, schematic). RST_N clears
 the launch and ready state, holds the parity at 0 and the line in reset, and
 keeps the clock gate open, so the samplers clear. Conversions are valid once
 the loop has settled. RST_N can be pulsed at any time without moving the
