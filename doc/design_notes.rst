@@ -262,8 +262,8 @@ wire), at the four corners and at ff, 1.7 V, 85 C.
 3.12 Column span longer than the replica's
    The column's span read 4022 to 4031 ps over the corners in the CI run
    while the replica locked 11 to 26 ps over one period, so the column runs
-   about 10 ps longer than the replica. The samplers' clocks are the cause.
-   The clock gate stays open for one edge after each capture, so a STOP
+   about 10 ps longer than the replica. The likely cause, not yet shown by
+   a run of its own, is the samplers' clocks. The clock gate stays open for one edge after each capture, so a STOP
    that follows an event two cycles earlier launches the line while the
    spine is high, and a dfxtp_1 loads its D 0.45 ps a stage more with its
    clock high (note 2.9). The replica's samplers never see a clock. No fix

@@ -76,8 +76,9 @@ The span and phase-error rows are open. The static error is about 8 to
 across the zero resistor with only wire capacitance on it. A loop run with
 about 100 fF on VCTRL brought slow_cold to 14.2 ps and slow to 9.3 ps, and
 is the next change. The column also runs about 10 ps longer than the
-replica, because its sampler clocks are high during part of a conversion
-that follows an event two cycles earlier.
+replica, most likely because its sampler clocks are high during part of a
+conversion that follows an event two cycles earlier (not yet shown by a run
+of its own).
 
 The DNL row's worst sample (0.592 LSB, sample 5 of 8 at slow) is its
 counter-boundary bin. The replica's settled phase error in the eight samples
