@@ -143,6 +143,31 @@ SLOT_LAYERS = {
 }
 BUFFER_NPC   = (0.975, 1.345)
 
+# -----------------------------------------------------------------------------
+# Gate load floorplan (um, from the line's top edge)
+# -----------------------------------------------------------------------------
+LOAD_NMOS    = 0.42
+LOAD_GATES   = {"tap_load": [0.64], "pre_load": [0.64, 0.42]}
+LOAD_PITCH   = 1.10
+LOAD_PMOS    = 0.40
+LOAD_WELL    = 1.30
+LOAD_CONTACT = 1.37
+LOAD_NMOS_AT = 1.70
+LOAD_TAP     = 2.45
+LOAD_TOP     = 2.90
+LOAD_RIGHT   = 1.40
+LOAD_GROUND  = 1.00             # met3 tie to the line's VSS rail
+
+# -----------------------------------------------------------------------------
+# Monitors and pre-delay driver (um, kit cell coordinates unless noted)
+# -----------------------------------------------------------------------------
+MONITOR      = "sky130_fd_sc_hd__buf_2"
+WELL_TIE     = "sky130_fd_sc_hd__tapvpwrvgnd_1"
+MONITOR_IN   = (0.26, 1.17)
+MONITOR_OUT  = (1.19, 1.87)
+END_TOP      = CELL_HEIGHT + 0.19 + SITE_HEIGHT     # mirrored kit row on the line
+DRIVER_AT    = -1.00
+
 
 def nm(value):
     return int(round(value * 1000))
@@ -412,6 +437,129 @@ def draw_line_row(layout, leaf):
 
 
 # -----------------------------------------------------------------------------
+# Gate loads
+# -----------------------------------------------------------------------------
+def draw_gate_load(layout, name):
+    """Bare gates on one junction, sat on the line's VDD edge."""
+    cell = layout.create_cell(name)
+    sheet = Sheet(layout, cell)
+    widths = LOAD_GATES[name]
+    gates = [-k * LOAD_PITCH for k in range(len(widths))]
+    left = gates[-1] - 0.8
+
+    # devices
+    tallest = max(widths)
+    for x, width in zip(gates, widths):
+        pmos = sheet.transistor(x - SD - 0.075, LOAD_PMOS, width, 0.15, 1)
+        nmos = sheet.transistor(x - SD - 0.075, LOAD_NMOS_AT, LOAD_NMOS, 0.15, 1)
+        sheet.box("poly", x - 0.075, LOAD_PMOS - ENDCAP, x + 0.075, LOAD_NMOS_AT + LOAD_NMOS + ENDCAP)
+        sheet.poly_contact(x, LOAD_CONTACT, via=(x == 0))
+        for k in (0, 1):
+            sheet.column_li(pmos, k, -0.30)
+            sheet.column_li(nmos, k, LOAD_TAP + 0.10)
+    if len(gates) > 1:
+        sheet.box("li", gates[-1], LOAD_CONTACT - CONTACT / 2, 0, LOAD_CONTACT + CONTACT / 2)
+
+    # wells and implants
+    pdiff = (gates[-1] - 0.375, gates[0] + 0.375)
+    sheet.box("hvtp", pdiff[0] - 0.18, LOAD_PMOS - 0.18, pdiff[1] + 0.18, LOAD_PMOS + tallest + 0.18)
+    sheet.box("nwell", pdiff[0] - 0.30, 0, pdiff[1] + 0.30, LOAD_WELL)
+    sheet.box("psdm", pdiff[0] - 0.125, LOAD_PMOS - 0.125, pdiff[1] + 0.125, LOAD_PMOS + tallest + 0.125)
+    sheet.box("nsdm", pdiff[0] - 0.125, LOAD_NMOS_AT - 0.25, pdiff[1] + 0.125, LOAD_TAP - 0.165)
+    sheet.box("psdm", left, LOAD_TAP - 0.165, LOAD_RIGHT, LOAD_TOP)
+
+    # VSS tap and rail
+    bottom = LOAD_TAP
+    sheet.box("tap", left + 0.13, bottom, LOAD_RIGHT - 0.13, bottom + 0.29)
+    sheet.box("li", left, bottom, LOAD_RIGHT, bottom + 0.29)
+    x = left + 0.25
+    while x + CONTACT <= LOAD_RIGHT - 0.25 + 1e-9:
+        sheet.box("licon", x, bottom + 0.06, x + CONTACT, bottom + 0.06 + CONTACT)
+        x += LICON_PITCH
+    x = left + 0.18
+    while x + CONTACT <= LOAD_RIGHT - 0.10 + 1e-9:
+        sheet.box("mcon", x, bottom + 0.06, x + CONTACT, bottom + 0.06 + CONTACT)
+        x += MCON_PITCH
+    rail = bottom + 0.145
+    sheet.box("met1", left, rail - RAIL / 2, LOAD_RIGHT, rail + RAIL / 2)
+
+    # The rail reaches VSS in met3 down to the line's own rail, because a
+    # supply that only meets the substrate counts as open in LVS.
+    sheet.via_stack(LOAD_GROUND, rail, metal=False)
+    sheet.via_stack(LOAD_GROUND, RAIL / 2 - CELL_HEIGHT, metal=False)
+    sheet.box("met3", LOAD_GROUND - DROP / 2, RAIL / 2 - CELL_HEIGHT - DROP / 2,
+              LOAD_GROUND + DROP / 2, rail + DROP / 2)
+
+    # junction riser
+    junction = ROW_SIGNAL - CELL_HEIGHT
+    sheet.box("met2", -0.185, LOAD_CONTACT - 0.14, 0.185, LOAD_CONTACT + 0.14)
+    sheet.square("via2", 0, LOAD_CONTACT, VIA2)
+    sheet.via_stack(0, junction, metal=False)
+    sheet.box("met3", -DROP / 2, junction - DROP / 2, DROP / 2, LOAD_CONTACT + DROP / 2)
+
+    sheet.box("boundary", left, 0, LOAD_RIGHT, LOAD_TOP)
+    return cell
+
+
+# -----------------------------------------------------------------------------
+# Monitors and pre-delay driver
+# -----------------------------------------------------------------------------
+def draw_line_ends(layout, cell):
+    """Kit buffers on the line's VDD edge, mirrored so that VPWR meets VDD."""
+    monitor = copy_kit_cells(layout, [MONITOR])[MONITOR]
+    tie, driver = layout.cell(WELL_TIE), layout.cell(SPINE_BUFFER)
+    sheet = Sheet(layout, cell)
+    top = END_TOP + RAIL / 2
+
+    def place(kit, x):
+        """Returns the middle of the well tie, where VGND is taken down."""
+        width = kit.dbbox_per_layer(sheet.index["areaid_sc"]).width()
+        for name, at in ((kit, x), (tie, x + width)):
+            cell.insert(db.CellInstArray(name.cell_index(), db.Trans(db.Trans.M0, nm(at), nm(END_TOP))))
+        return x + width + 0.23
+
+    def ground(x):
+        sheet.via_stack(x, END_TOP, metal=False)
+        sheet.via_stack(x, RAIL / 2, metal=False)
+        sheet.box("met3", x - DROP / 2, RAIL / 2 - DROP / 2, x + DROP / 2, END_TOP + DROP / 2)
+
+    def riser(x, y, junction):
+        sheet.via_stack(x, y)
+        sheet.via_stack(x, junction, metal=False)
+        sheet.box("met3", x - DROP / 2, junction - DROP / 2, x + DROP / 2, y + DROP / 2)
+
+    def output(name, x, y):
+        sheet.via_stack(x, y)
+        sheet.box("met3", x - DROP / 2, y - DROP / 2, x + DROP / 2, top)
+        sheet.port("met3", name, x - DROP / 2, top - 0.30, x + DROP / 2, top)
+
+    # monitors on tap 0 and tap 32
+    for name, k in (("MON_IN", 0), ("MON_OUT", LINE_TAPS - 1)):
+        junction = (PRE_DELAY + 1 + k) * CELL_WIDTH
+        x = junction - MONITOR_IN[0]
+        middle = place(monitor, x)
+        riser(junction, END_TOP - MONITOR_IN[1], ROW_SIGNAL)
+        output(name, x + MONITOR_OUT[0], END_TOP - MONITOR_OUT[1])
+        ground(middle)
+
+    # pre-delay driver, X down to the first cell's input track
+    middle = place(driver, DRIVER_AT)
+    y = END_TOP - CLK_PIN[1]
+    xs = [DRIVER_AT + x for x in BUFFER_OUT]
+    for x in xs:
+        sheet.column_mcon(x, y)
+        sheet.square("via", x, y, VIA)
+    sheet.box("met1", xs[0] - 0.16, y - 0.14, xs[-1] + 0.16, y + 0.14)
+    sheet.box("met2", xs[0] - 0.185, y - 0.14, xs[-1] + 0.185, y + 0.14)
+    sheet.square("via2", xs[0], y, VIA2)
+    sheet.via_stack(xs[0], ROW_SIGNAL, metal=False)
+    sheet.box("met3", xs[0] - DROP / 2, ROW_SIGNAL - DROP / 2, xs[0] + DROP / 2, y + DROP / 2)
+    output("LAUNCH", DRIVER_AT + BUFFER_IN[0], END_TOP - BUFFER_IN[1])
+    ground(middle)
+    return top
+
+
+# -----------------------------------------------------------------------------
 # Sampler row
 # -----------------------------------------------------------------------------
 def copy_kit_cells(layout, names):
@@ -508,7 +656,7 @@ def draw_tap_drop(layout):
     return cell
 
 
-def draw_line_samplers(layout, line, samplers, drop):
+def draw_line_samplers(layout, line, samplers, drop, loads):
     samplers, flops, buffer, end = samplers
     cell = layout.create_cell("line_samplers")
     cell.insert(db.CellInstArray(line.cell_index(), db.Trans()))
@@ -516,6 +664,13 @@ def draw_line_samplers(layout, line, samplers, drop):
     for k in range(LINE_TAPS):
         x = (PRE_DELAY + 1 + k) * CELL_WIDTH
         cell.insert(db.CellInstArray(drop.cell_index(), db.Trans(nm(x), nm(ROW_SIGNAL))))
+
+    # gate loads on pre1 to pre7 and taps 1 to 31
+    junctions = [(k, loads["pre_load"]) for k in range(1, PRE_DELAY + 1)]
+    junctions += [(PRE_DELAY + 1 + k, loads["tap_load"]) for k in range(1, LINE_TAPS - 1)]
+    for k, load in junctions:
+        cell.insert(db.CellInstArray(load.cell_index(), db.Trans(nm(k * CELL_WIDTH), nm(CELL_HEIGHT))))
+    top = draw_line_ends(layout, cell)
 
     # sampler supply tied to VDD at both ends
     sheet = Sheet(layout, cell)
@@ -542,7 +697,7 @@ def draw_line_samplers(layout, line, samplers, drop):
         sheet.port("met3", f"TAP_Q{k}", x - DROP / 2, bottom, x + DROP / 2, bottom + 0.30)
     x, y = buffer + BUFFER_IN[0], SAMPLER_TOP - BUFFER_IN[1]
     sheet.port("met1", "CLK", x - 0.16, y - 0.14, x + 0.16, y + 0.14)
-    sheet.box("boundary", 0, bottom, width, CELL_HEIGHT)
+    sheet.box("boundary", DRIVER_AT - 0.19, bottom, width, top)
     return cell
 
 
@@ -577,7 +732,8 @@ def main():
     leaf = draw_starved_cell(layout)
     draw_row(layout, leaf, 4)
     line = draw_line_row(layout, leaf)
-    draw_line_samplers(layout, line, draw_sampler_row(layout), draw_tap_drop(layout))
+    loads = {name: draw_gate_load(layout, name) for name in LOAD_GATES}
+    draw_line_samplers(layout, line, draw_sampler_row(layout), draw_tap_drop(layout), loads)
 
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
@@ -589,11 +745,12 @@ def main():
         render(out, "starved_cell", folder / "starved_cell.png", 600)
         render(out, "starved_row4", folder / "starved_row4.png", 1200)
         render(out, "line_samplers", folder / "line_samplers.png", 2400)
-        bottom, top = SAMPLER_TOP - SITE_HEIGHT - 0.5, CELL_HEIGHT + 0.2
+        bottom, top = SAMPLER_TOP - SITE_HEIGHT - 0.5, END_TOP + RAIL / 2 + 0.2
         details = {
             "detail":   (PRE_DELAY + 1) * CELL_WIDTH - 1.0,
             "spine":    (PRE_DELAY + 1 + CENTRE_SLOT) * CELL_WIDTH - 8.0,
-            "counters": 0.0,
+            "counters": DRIVER_AT - 0.5,
+            "end":      (PRE_DELAY + LINE_TAPS - 1) * CELL_WIDTH - 1.0,
         }
         for name, left in details.items():
             window = db.DBox(left, bottom, left + 3 * CELL_WIDTH + 2.0, top)
