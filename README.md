@@ -212,4 +212,5 @@ all that failed stands in `signoff/pending`, with its reason.
 | `tdc/` | measurement code: crossings, span, DNL, INL, lock settling, phase error, power (`measure.py`); conversion rule, event selection and scoring (`decode.py`); raw-file reader |
 | `tests/` | pytest cases of the measurement code; `tests/faults/` holds the planted faults |
 | `signoff/` | sign-off configuration, locked limits, pending list |
-| `doc/` | design review record, design notes |
+| `layout/` | the script that draws the column line (`tdc_line.py`, KLayout's Python module), not complete yet |
+| `doc/` | design review record, design notes, layout pictures in `img/` |
