@@ -289,13 +289,7 @@ def decision_offset(vectors):
             raise MeasureError(f"sampler D{index} did not rise once")
         lead.append(clock - crossing[0])
         taken.append(measure.level_at(vectors["time"], vectors[f"v(q{index})"], after)[0] > VDD / 2)
-    lead, taken = np.array(lead), np.array(taken)
-    order = np.argsort(lead)
-    lead, taken = lead[order], taken[order]
-    flips = np.nonzero(taken[1:] != taken[:-1])[0]
-    if flips.size != 1 or taken[0] or not taken[-1]:
-        raise MeasureError("the samplers did not flip once from 0 to 1 across the sweep")
-    return 0.5 * (lead[flips[0]] + lead[flips[0] + 1])
+    return measure.decision_lead(lead, np.array(taken, dtype=bool))
 
 
 def launch_for_flip(vectors, step):

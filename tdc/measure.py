@@ -175,6 +175,27 @@ def control_for_delay(control, delay, target):
     return float(np.interp(1.0 / target, speed, control))
 
 
+def decision_lead(leads, taken):
+    """Lead of D over the clock at which a sampler flips from 0 to 1.
+
+    leads: how far each sampler's D edge led its clock; taken: whether it
+    captured a 1. The samplers are sorted by lead, must flip exactly once from
+    0 to 1, and the flip is placed midway between its two neighbours.
+    """
+    leads = np.asarray(leads, dtype=float)
+    taken = np.asarray(taken)
+    if leads.ndim != 1 or leads.shape != taken.shape or leads.size < 2:
+        raise MeasureError("one capture result is needed for each lead, two or more")
+    if taken.dtype != bool or not np.all(np.isfinite(leads)):
+        raise MeasureError("leads must be numbers and captures booleans")
+    order = np.argsort(leads)
+    leads, taken = leads[order], taken[order]
+    flips = np.nonzero(taken[1:] != taken[:-1])[0]
+    if flips.size != 1 or taken[0] or not taken[-1]:
+        raise MeasureError("the samplers did not flip once from 0 to 1 across the sweep")
+    return 0.5 * (leads[flips[0]] + leads[flips[0] + 1])
+
+
 # -----------------------------------------------------------------------------
 # Loop figures
 # -----------------------------------------------------------------------------

@@ -220,3 +220,29 @@ def test_supply_power_takes_the_source_convention():
     delivered = np.full(3, -1e-3)       # ngspice: a supply delivering 1 mA reads -1 mA
     assert measure.supply_power(time, delivered, 1.8, 0.0, 2e-9) == pytest.approx(1.8e-3)
     assert measure.supply_power(time, -delivered, 1.8, 0.0, 2e-9) == pytest.approx(-1.8e-3)
+
+
+# -----------------------------------------------------------------------------
+# Sampler decision instant
+# -----------------------------------------------------------------------------
+def test_decision_lead_is_midway_at_the_flip_in_any_order():
+    leads = [10.0, 30.0, 50.0, 70.0]
+    taken = [False, False, True, True]
+    assert measure.decision_lead(leads, np.array(taken)) == pytest.approx(40.0)
+    assert measure.decision_lead(leads[::-1], np.array(taken[::-1])) == pytest.approx(40.0)
+    # a flip one step later moves the lead by one step, not two
+    assert measure.decision_lead(leads, np.array([False, False, False, True])) == pytest.approx(60.0)
+
+
+def test_decision_lead_refuses_a_backwards_or_repeated_flip():
+    leads = [10.0, 30.0, 50.0, 70.0]
+    with pytest.raises(MeasureError):
+        measure.decision_lead(leads, np.array([True, True, False, False]))
+    with pytest.raises(MeasureError):
+        measure.decision_lead(leads, np.array([False, True, False, True]))
+    with pytest.raises(MeasureError):
+        measure.decision_lead(leads, np.array([1.8, 0.0, 1.8, 1.8]))
+    with pytest.raises(MeasureError):
+        measure.decision_lead(leads[:3], np.array([False, True, True, True]))
+    with pytest.raises(MeasureError):
+        measure.decision_lead([10.0, np.nan, 50.0, 70.0], np.array([False, False, True, True]))
