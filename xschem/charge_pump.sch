@@ -133,6 +133,14 @@ T {about 50 kOhm; R C of about 25 ns puts a
 zero on the lag of the bias rails, so the
 loop settles without ringing} 840 -700 0 0 0.2 0.2 {}
 C {lab_pin.sym} 660 -570 0 0 {name=l57 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -600 0 0 {name=CV W=7 L=7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1000 -630 0 0 {name=l62 lab=VCTRL}
+C {lab_pin.sym} 1000 -570 0 0 {name=l63 lab=VSS}
+T {about 100 fF, a fifth of CL: holds VCTRL
+through each pump pulse, which would else
+swing by I times RZ and move the switch
+currents (static error 26 ps at slow_cold
+without it)} 1040 -620 0 0 0.2 0.2 {}
 T {about 0.5 pF, top plate on RZ. Small, so the
 loop locks from reset in about 250 ns at
 slow_cold, where its gain is lowest} 700 -610 0 0 0.2 0.2 {}
