@@ -5,6 +5,7 @@
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES   := starved_cell bias_gen pfd charge_pump cp_buffer spad_frontend
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+LAYOUT   := build/layout/tdc_line.gds
 CONFIG   := signoff/tdc_column.toml
 BLOCKS   := benches/blocks.toml
 PYTHON   ?= python3
@@ -13,20 +14,29 @@ LOCKED   := typical slow slow_cold fast
 CROSSED  := fast_hot_low slow_cold_high slow_rc_low fast_rc_high
 SHORTEST := bias pump ctrl cp_buffer
 
-.PHONY: all netlists packages test signoff typical block crossed segment clean
+.PHONY: all netlists layout packages test signoff typical block crossed segment clean \
+        review-release review-step review-events step-error reset-lock-events
 
 all: netlists
 
 # -----------------------------------------------------------------------------
-# Netlists and packages
+# Netlists, layout and packages
 # -----------------------------------------------------------------------------
-netlists: $(NETLISTS)
+# The drawn line comes with the netlists, because CI builds only these before
+# it signs off signoff/tdc_line.toml, which reads the GDS.
+netlists: $(NETLISTS) $(LAYOUT)
 
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	    --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $< >build/xschem/$*.log 2>&1
 	@test -s $@ || { cat build/xschem/$*.log; exit 1; }
+
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/tdc_line.py
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set: it names the Python with the klayout module"; exit 1; }
+	$(PYTHON_EXE) layout/tdc_line.py --out $@
 
 packages:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -66,6 +76,45 @@ crossed: netlists packages
 # The rows set the corners and their control voltages, so no --corner is given.
 segment: netlists
 	signoff sim $(BLOCKS) segment -j 2 --out build/review/segment
+
+# -----------------------------------------------------------------------------
+# Review runs, outside CI
+# -----------------------------------------------------------------------------
+# $(call review,BENCH,NAME,CORNER) runs one bench of benches/review.py into
+# build/review/NAME/CORNER and keeps what it printed, with its exit status, in
+# build/review/NAME/CORNER.log, so a failed run stays on record.
+# The recorded review runs used the schematic line and bias generator, which
+# reach one period at every corner; REVIEW_NETLIST= takes the extracted ones.
+REVIEW_NETLIST ?= --schematic
+review = mkdir -p build/review/$(2); \
+    signoff sim $(BLOCKS) $(1) --corner $(3) --samples 0 $(REVIEW_NETLIST) --out build/review/$(2)/$(3) \
+        >build/review/$(2)/$(3).log 2>&1; \
+    code=$$?; echo "exit status $$code" >>build/review/$(2)/$(3).log; \
+    cat build/review/$(2)/$(3).log; test $$code -eq 0 || status=1
+
+# loop alone from reset: four release phases and the wrong pairing at typical,
+# the wrong pairing again at slow_cold; REVIEW_CASES=phase_0,wrong picks a few
+review-release: netlists
+	@status=0; $(call review,review_release,release,typical); \
+	    $(call review,review_release_wrong,release_wrong,slow_cold); exit $$status
+
+# loop alone near lock, a 60 fC kick into VCTRL and its recovery
+review-step: netlists
+	@status=0; $(call review,review_step,step,fast); \
+	    $(call review,review_step,step,slow_cold); exit $$status
+
+# whole IP near lock: STOPs in the clock gate's window, a column reset after an
+# odd launch count, STOPs as ready returns
+review-events: netlists
+	@status=0; $(call review,review_events,events,typical); exit $$status
+
+# the near-lock event window at a 5 ps and a 20 ps step
+step-error: netlists
+	@status=0; $(call review,step_error,step_error,typical); exit $$status
+
+# whole IP from both resets: lock, then twelve events, in one transient
+reset-lock-events: netlists
+	@status=0; $(call review,reset_lock_events,reset_lock_events,typical); exit $$status
 
 clean:
 	rm -rf build

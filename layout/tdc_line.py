@@ -35,6 +35,11 @@ LAYERS = {
     "met3":       (70, 20),
     "met3_label": (70, 5),
     "met3_pin":   (70, 16),
+    "via3":       (70, 44),
+    "met4":       (71, 20),
+    "capm":       (89, 44),
+    "rpm":        (86, 20),
+    "poly_res":   (66, 13),
     "nsdm":       (93, 44),
     "psdm":       (94, 20),
     "npc":        (95, 20),
@@ -50,6 +55,7 @@ LAYERS = {
 CONTACT      = 0.17     # licon and mcon
 VIA          = 0.15
 VIA2         = 0.20
+VIA3         = 0.20
 SD           = 0.30     # source or drain column between gates
 ENDCAP       = 0.13     # poly past diffusion
 LICON_PITCH  = 0.34
@@ -59,6 +65,9 @@ METAL_PAD    = 0.32     # met1 around an mcon with a via on top
 TRACK        = 0.29     # met1 track over a row of mcons
 STRAP        = 0.30     # met2 bias strap
 DROP         = 0.34     # met3 tap wire
+LANDING      = 0.50     # met3 and met4 pad of a via3
+MIM_INSET    = 0.30     # capm past the outer via3
+MIM_PITCH    = 0.40
 
 # -----------------------------------------------------------------------------
 # Starved cell floorplan (um)
@@ -168,9 +177,71 @@ MONITOR_OUT  = (1.19, 1.87)
 END_TOP      = CELL_HEIGHT + 0.19 + SITE_HEIGHT     # mirrored kit row on the line
 DRIVER_AT    = -1.00
 
+# -----------------------------------------------------------------------------
+# Bias mirror floorplan (um)
+# -----------------------------------------------------------------------------
+BIAS_HEIGHT  = 16.30
+WELL_RIGHT   = 7.60
+WELL_BOTTOM  = 11.50
+
+# M1 and M3 share one diffusion as the fingers M1 M3 M3 M1, drains outside
+# and in the middle, so both sit on the same gradient.
+BIAS_DEVICES = {
+    #          W     L     fingers  left  bottom
+    "M4":     (0.98, 0.42, 2,       0.50, 1.20),
+    "M2":     (2.00, 1.50, 2,       2.84, 1.20),
+    "mirror": (3.00, 0.44, 4,       1.00, 12.30),
+}
+ROW_DEGEN    = 0.80     # met1 rows
+ROW_VBN_OUT  = 10.70
+ROW_VBP_OUT  = 11.30
+M4_DRAIN     = 3.00     # mcon where a drain column meets met1
+M2_DRAIN     = 3.90
+M4_GATE      = 2.53
+CTRL_AT      = (7.09, 3.55)
+MIRROR_GATE  = (0.70, 11.95)
+
+# Poly resistors as the kit generator draws them: 2.08 um heads with
+# 0.19 x 2.0 um contact slots. R2 is nine straight segments joined in li, so
+# no bend changes its length.
+HEAD         = 2.08
+SLOT         = 2.00
+BODY_BOTTOM  = 3.20
+R1           = (8.40, 2.00, 2.00)       # left, W, L
+R2           = (10.88, 0.35, 10.00, 9)  # left, W, L of a segment, segments
+R2_PITCH     = 0.83
+
+# -----------------------------------------------------------------------------
+# Driver load left of the line (um, block coordinates)
+# -----------------------------------------------------------------------------
+# PMOS and NMOS widths: eight counter clock pins, then the clock gate's pins
+DRIVER_LOADS = [(0.64, 0.42)] * 8 + [(1.00, 0.65), (0.64, 0.42)]
+LOAD_BLOCK   = 11.90
+FIRST_GATE   = 0.70
+ROUTE_CAP    = 3.30
+ROUTE_CAP_AT = (0.80, 1.25)
+ROUTE_TOP    = (2.45, 6.60)
+
+# -----------------------------------------------------------------------------
+# Bias decoupling right of the line (um, block coordinates)
+# -----------------------------------------------------------------------------
+# Unrelated met3 stays 1.4 um from any capm: Magic's capm.11 asks 1.34 um,
+# where the KLayout deck asks only 0.5 um from a plate.
+DECAP        = 10.00
+DECAP_BOTTOM = 0.90
+DECAP_N_AT   = 2.30     # xdec_n, VBN over VSS
+DECAP_P_AT   = 14.30    # xdec_p, VDD over VBP
+VBN_LANDING  = 0.50
+VBP_CONTACT  = 14.00
+VDD_LANDING  = 26.20
+
 
 def nm(value):
     return int(round(value * 1000))
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
 
 
 class Sheet:
@@ -193,6 +264,18 @@ class Sheet:
         self.box(metal + "_pin", x0, y0, x1, y1)
         self.text(metal + "_pin", name, (x0 + x1) / 2, (y0 + y1) / 2)
         self.text(metal + "_label", name, (x0 + x1) / 2, (y0 + y1) / 2)
+
+    def tap_row(self, x0, x1, bottom, inset):
+        self.box("tap", x0 + inset, bottom, x1 - inset, bottom + 0.29)
+        self.box("li", x0, bottom, x1, bottom + 0.29)
+        x = x0 + inset + 0.12
+        while x + CONTACT <= x1 - inset - 0.12 + 1e-9:
+            self.box("licon", x, bottom + 0.06, x + CONTACT, bottom + 0.06 + CONTACT)
+            x += LICON_PITCH
+        x = x0 + 0.18
+        while x + CONTACT <= x1 - 0.1 + 1e-9:
+            self.box("mcon", x, bottom + 0.06, x + CONTACT, bottom + 0.06 + CONTACT)
+            x += MCON_PITCH
 
     # -------------------------------------------------------------------------
     # Contacts
@@ -223,6 +306,36 @@ class Sheet:
             self.square("via", x, y, VIA)
         self.box("met2", x - 0.185, y - 0.14, x + 0.185, y + 0.14)
         self.square("via2", x, y, VIA2)
+
+    def landing(self, x, y, strap=False):
+        """met1, or a met2 strap, up to met4 at one place, for a MIM's top plate."""
+        if strap:
+            self.box("met2", x - 0.185, y - 0.14, x + 0.185, y + 0.14)
+            self.square("via2", x, y, VIA2)
+        else:
+            self.via_stack(x, y, metal=False)
+        self.square("met3", x, y, LANDING)
+        self.square("via3", x, y, VIA3)
+        self.square("met4", x, y, LANDING)
+
+    # -------------------------------------------------------------------------
+    # MIM capacitor
+    # -------------------------------------------------------------------------
+    def mim(self, x0, y0, x1, y1, plate=(0.2, 0.2, 0.2, 0.2)):
+        """capm over a met3 plate grown by (left, bottom, right, top), via3 array under met4."""
+        self.box("capm", x0, y0, x1, y1)
+        left, bottom, right, top = plate
+        self.box("met3", x0 - left, y0 - bottom, x1 + right, y1 + top)
+        columns = int((x1 - x0 - 2 * MIM_INSET - VIA3) / MIM_PITCH + 1e-9) + 1
+        rows = int((y1 - y0 - 2 * MIM_INSET - VIA3) / MIM_PITCH + 1e-9) + 1
+        first_x = snap((x0 + x1) / 2 - (columns - 1) * MIM_PITCH / 2)
+        first_y = snap((y0 + y1) / 2 - (rows - 1) * MIM_PITCH / 2)
+        for i in range(columns):
+            for j in range(rows):
+                self.square("via3", first_x + i * MIM_PITCH, first_y + j * MIM_PITCH, VIA3)
+        reach = VIA3 / 2 + 0.10
+        self.box("met4", first_x - reach, first_y - reach,
+                 first_x + (columns - 1) * MIM_PITCH + reach, first_y + (rows - 1) * MIM_PITCH + reach)
 
     # -------------------------------------------------------------------------
     # Transistor from layers
@@ -265,33 +378,26 @@ class Sheet:
 # -----------------------------------------------------------------------------
 # Starved cell
 # -----------------------------------------------------------------------------
+def supply_rows(sheet, width):
+    """Rails, taps, wells and implants of the line's cell height."""
+    sheet.box("met1", 0, 0, width, RAIL)
+    sheet.box("met1", 0, CELL_HEIGHT - RAIL, width, CELL_HEIGHT)
+    sheet.tap_row(0, width, 0.125, 0.14)
+    sheet.tap_row(0, width, CELL_HEIGHT - 0.47, 0.18)
+
+    sheet.box("psdm", 0, 0, width, SUB_IMPLANT)
+    sheet.box("nsdm", 0, SUB_IMPLANT, width, NSDM_TOP)
+    sheet.box("psdm", 0, PSDM_BOTTOM, width, PSDM_TOP)
+    sheet.box("nsdm", 0, PSDM_TOP, width, CELL_HEIGHT)
+    sheet.box("nwell", 0, NWELL_BOTTOM, width, CELL_HEIGHT)
+
+
 def draw_starved_cell(layout):
     cell = layout.create_cell("starved_cell")
     sheet = Sheet(layout, cell)
     width, height = CELL_WIDTH, CELL_HEIGHT
 
-    # rails and taps
-    sheet.box("met1", 0, 0, width, RAIL)
-    sheet.box("met1", 0, height - RAIL, width, height)
-    tap_rows = {"VSS": (0.125, 0.14), "VDD": (height - 0.47, 0.18)}
-    for net, (bottom, inset) in tap_rows.items():
-        sheet.box("tap", inset, bottom, width - inset, bottom + 0.29)
-        sheet.box("li", 0, bottom, width, bottom + 0.29)
-        x = inset + 0.12
-        while x + CONTACT <= width - inset - 0.12 + 1e-9:
-            sheet.box("licon", x, bottom + 0.06, x + CONTACT, bottom + 0.06 + CONTACT)
-            x += LICON_PITCH
-        x = 0.18
-        while x + CONTACT <= width - 0.1 + 1e-9:
-            sheet.box("mcon", x, bottom + 0.06, x + CONTACT, bottom + 0.06 + CONTACT)
-            x += MCON_PITCH
-
-    # wells and implants
-    sheet.box("psdm", 0, 0, width, SUB_IMPLANT)
-    sheet.box("nsdm", 0, SUB_IMPLANT, width, NSDM_TOP)
-    sheet.box("psdm", 0, PSDM_BOTTOM, width, PSDM_TOP)
-    sheet.box("nsdm", 0, PSDM_TOP, width, height)
-    sheet.box("nwell", 0, NWELL_BOTTOM, width, height)
+    supply_rows(sheet, width)
 
     # devices
     devices = {}
@@ -392,31 +498,6 @@ def draw_starved_cell(layout):
 
 
 # -----------------------------------------------------------------------------
-# Abutment check row
-# -----------------------------------------------------------------------------
-def row_ports(sheet, width, first, last):
-    low, high = ROW_SIGNAL - TRACK / 2, ROW_SIGNAL + TRACK / 2
-    sheet.port("met1", first, 0, low, 0.30, high)
-    sheet.port("met1", last, width - 0.30, low, width, high)
-    for net, y in (("VBN", ROW_VBN), ("RESET", ROW_RESET), ("VBP", ROW_VBP)):
-        sheet.port("met2", net, 0, y - STRAP / 2, 0.50, y + STRAP / 2)
-    sheet.port("met1", "VSS", 0, 0, 0.50, RAIL)
-    sheet.port("met1", "VDD", 0, CELL_HEIGHT - RAIL, 0.50, CELL_HEIGHT)
-
-
-def draw_row(layout, leaf, count):
-    cell = layout.create_cell(f"starved_row{count}")
-    for k in range(count):
-        cell.insert(db.CellInstArray(leaf.cell_index(), db.Trans(nm(k * CELL_WIDTH), 0)))
-
-    sheet = Sheet(layout, cell)
-    width = count * CELL_WIDTH
-    row_ports(sheet, width, "IN", "OUT")
-    sheet.box("boundary", 0, 0, width, CELL_HEIGHT)
-    return cell
-
-
-# -----------------------------------------------------------------------------
 # Line row
 # -----------------------------------------------------------------------------
 def draw_line_row(layout, leaf):
@@ -430,8 +511,6 @@ def draw_line_row(layout, leaf):
     width = count * CELL_WIDTH
     for k, net in enumerate(JUNCTIONS, start=1):
         sheet.text("met1_label", net, k * CELL_WIDTH, ROW_SIGNAL)
-
-    row_ports(sheet, width, "pre0", "tail")
     sheet.box("boundary", 0, 0, width, CELL_HEIGHT)
     return cell
 
@@ -560,6 +639,232 @@ def draw_line_ends(layout, cell):
 
 
 # -----------------------------------------------------------------------------
+# Pre-delay driver load
+# -----------------------------------------------------------------------------
+def draw_driver_load(layout):
+    """Gate pairs and the route MIM on pre0, one cell height left of the first cell."""
+    cell = layout.create_cell("driver_load")
+    sheet = Sheet(layout, cell)
+    width = LOAD_BLOCK
+    supply_rows(sheet, width)
+
+    # gate pairs
+    xs = [FIRST_GATE + k * LOAD_PITCH for k in range(len(DRIVER_LOADS))]
+    for x, (p_width, n_width) in zip(xs, DRIVER_LOADS):
+        pmos = sheet.transistor(x - SD - 0.075, PMOS_BOTTOM, p_width, 0.15, 1)
+        nmos = sheet.transistor(x - SD - 0.075, NMOS_TOP - n_width, n_width, 0.15, 1)
+        sheet.box("poly", x - 0.075, nmos["bottom"] - ENDCAP, x + 0.075, pmos["top"] + ENDCAP)
+        sheet.poly_contact(x, ROW_SIGNAL, metal=True)
+        for k in (0, 1):
+            sheet.column_li(pmos, k, CELL_HEIGHT - 0.47)
+            sheet.column_li(nmos, k, 0.415)
+    tallest = max(p_width for p_width, _ in DRIVER_LOADS)
+    sheet.box("hvtp", xs[0] - 0.555, PMOS_BOTTOM - 0.18, xs[-1] + 0.555, PMOS_BOTTOM + tallest + 0.18)
+
+    # pre0 track into the first cell, straps through
+    sheet.box("met1", xs[0] - 0.145, ROW_SIGNAL - TRACK / 2, width, ROW_SIGNAL + TRACK / 2)
+    for y in (ROW_VBN, ROW_RESET, ROW_VBP):
+        sheet.box("met2", 0, y - STRAP / 2, width, y + STRAP / 2)
+
+    # route capacitor, its plate on the VSS rail
+    x0, y0 = ROUTE_CAP_AT
+    sheet.mim(x0, y0, x0 + ROUTE_CAP, y0 + ROUTE_CAP, plate=(0.2, y0, 0.2, 0.2))
+    sheet.via_stack(x0 + ROUTE_CAP / 2, RAIL / 2, metal=False)
+    x, y = ROUTE_TOP
+    sheet.landing(x, y)
+    sheet.box("met1", x - 0.16, ROW_SIGNAL, x + 0.16, y + 0.16)
+    sheet.box("met4", x - LANDING / 2, y0 + ROUTE_CAP / 2, x + LANDING / 2, y + LANDING / 2)
+
+    sheet.box("boundary", 0, 0, width, CELL_HEIGHT)
+    return cell
+
+
+# -----------------------------------------------------------------------------
+# Bias decoupling
+# -----------------------------------------------------------------------------
+def draw_bias_decap(layout):
+    """xdec_n and xdec_p beyond the end dummy, on the straps and rails of the row."""
+    cell = layout.create_cell("bias_decap")
+    sheet = Sheet(layout, cell)
+    top = DECAP_BOTTOM + DECAP
+
+    # xdec_n, its plate down on the VSS rail
+    sheet.mim(DECAP_N_AT, DECAP_BOTTOM, DECAP_N_AT + DECAP, top, plate=(0.2, DECAP_BOTTOM + 0.05, 0.2, 0.2))
+    middle = DECAP_N_AT + DECAP / 2
+    sheet.box("met1", 0, 0, middle + 0.3, RAIL)
+    sheet.via_stack(middle, RAIL / 2, metal=False)
+    sheet.box("met2", 0, ROW_VBN - STRAP / 2, VBN_LANDING + 0.185, ROW_VBN + STRAP / 2)
+    sheet.landing(VBN_LANDING, ROW_VBN, strap=True)
+    sheet.box("met4", VBN_LANDING - LANDING / 2, ROW_VBN - LANDING / 2,
+              DECAP_N_AT + 1.0, ROW_VBN + LANDING / 2)
+
+    # xdec_p, its plate reached from the VBP strap under xdec_n
+    sheet.mim(DECAP_P_AT, DECAP_BOTTOM, DECAP_P_AT + DECAP, top, plate=(0.55, 0.2, 0.2, 0.2))
+    sheet.box("met2", 0, ROW_VBP - STRAP / 2, VBP_CONTACT + 0.2, ROW_VBP + STRAP / 2)
+    sheet.square("via2", VBP_CONTACT, ROW_VBP, VIA2)
+    rail = CELL_HEIGHT - RAIL / 2
+    sheet.box("met1", 0, CELL_HEIGHT - RAIL, VDD_LANDING + 0.3, CELL_HEIGHT)
+    sheet.landing(VDD_LANDING, rail)
+    sheet.box("met4", DECAP_P_AT + DECAP - 1.0, rail - LANDING / 2, VDD_LANDING + LANDING / 2, rail + LANDING / 2)
+
+    sheet.box("boundary", 0, -0.05, VDD_LANDING + 0.5, top + 0.2)
+    return cell
+
+
+# -----------------------------------------------------------------------------
+# Bias mirror
+# -----------------------------------------------------------------------------
+def draw_resistor(sheet, left, width, length):
+    """Body from BODY_BOTTOM up, li on both heads; returns the centre and the head middles."""
+    bottom, top = BODY_BOTTOM, BODY_BOTTOM + length
+    sheet.box("poly", left, bottom - HEAD, left + width, top + HEAD)
+    sheet.box("poly_res", left, bottom, left + width, top)
+    sheet.box("npc", left - 0.095, bottom - HEAD - 0.095, left + width + 0.095, top + HEAD + 0.095)
+    centre = left + width / 2
+    slots = int((width - 0.35) / 0.65 + 1e-9) + 1
+    for k in range(slots):
+        x = centre + (k - (slots - 1) / 2) * 0.65
+        sheet.box("licon", x - 0.095, bottom - SLOT, x + 0.095, bottom)
+        sheet.box("licon", x - 0.095, top, x + 0.095, top + SLOT)
+    sheet.box("li", left, bottom - HEAD, left + width, bottom + 0.08)
+    sheet.box("li", left, top - 0.08, left + width, top + HEAD)
+    return centre, bottom - HEAD / 2, top + HEAD / 2
+
+
+def head_metal(sheet, centre, middle, width):
+    """mcons and met1 over one resistor head."""
+    columns = int((width - 0.30 - CONTACT) / MCON_PITCH + 1e-9) + 1
+    rows = int((SLOT - 0.20 - CONTACT) / MCON_PITCH + 1e-9) + 1
+    for i in range(columns):
+        for j in range(rows):
+            sheet.square("mcon", centre + (i - (columns - 1) / 2) * MCON_PITCH,
+                         middle + (j - (rows - 1) / 2) * MCON_PITCH, CONTACT)
+    half = max(0.16, (columns - 1) * MCON_PITCH / 2 + 0.145)
+    sheet.box("met1", centre - half, middle - SLOT / 2, centre + half, middle + SLOT / 2)
+
+
+def draw_bias_gen(layout):
+    cell = layout.create_cell("bias_gen")
+    sheet = Sheet(layout, cell)
+    r2_left, r2_width, r2_length, segments = R2
+    width = r2_left + (segments - 1) * R2_PITCH + r2_width + 0.95
+    height = BIAS_HEIGHT
+
+    # rails, taps and wells
+    sheet.box("met1", 0, 0, width, RAIL)
+    sheet.box("met1", 0, height - RAIL, width, height)
+    sheet.tap_row(0, width, 0.125, 0.14)
+    sheet.tap_row(0, WELL_RIGHT, height - 0.47, 0.18)
+    sheet.box("psdm", 0, 0, width, SUB_IMPLANT)
+    sheet.box("nsdm", 0, height - 0.63, WELL_RIGHT, height)
+    sheet.box("nwell", 0, WELL_BOTTOM, WELL_RIGHT, height)
+
+    # devices
+    devices = {}
+    for name, (finger, length, fingers, left, bottom) in BIAS_DEVICES.items():
+        devices[name] = sheet.transistor(left, bottom, finger, length, fingers)
+    m4, m2, mirror = devices["M4"], devices["M2"], devices["mirror"]
+    sheet.box("nsdm", m4["left"] - 0.2, SUB_IMPLANT, m2["right"] + 0.2, m2["top"] + 0.25)
+    sheet.box("psdm", mirror["left"] - 0.4, WELL_BOTTOM + 0.4, mirror["right"] + 0.4, height - 0.63)
+    sheet.box("lvtn", mirror["left"] - 0.18, mirror["bottom"] - 0.18, mirror["right"] + 0.18, mirror["top"] + 0.18)
+
+    # M4 diode, gate contact on its drain
+    x, y = m4["columns"][1][0], M4_GATE
+    sheet.gate(m4, m4["bottom"] - ENDCAP, y + PAD / 2)
+    sheet.box("poly", m4["gates"][0], y - PAD / 2, m4["gates"][-1] + m4["length"], y + PAD / 2)
+    sheet.poly_contact(x, y)
+    for k in (0, 2):
+        sheet.column_li(m4, k, 0.415)
+
+    # M2, VCTRL contact past its right edge
+    x, y = CTRL_AT
+    sheet.gate(m2, m2["bottom"] - ENDCAP, y + PAD / 2)
+    sheet.box("poly", m2["gates"][0], y - PAD / 2, x, y + PAD / 2)
+    sheet.poly_contact(x, y, metal=True)
+    sheet.box("met1", x - 0.16, y - 0.16, x + 0.16, y + 0.45)
+
+    # M1 and M3, gates on VBP at the left
+    x, y = MIRROR_GATE
+    sheet.gate(mirror, y - PAD / 2, mirror["top"] + ENDCAP)
+    sheet.box("poly", x, y - PAD / 2, mirror["gates"][-1] + mirror["length"], y + PAD / 2)
+    sheet.poly_contact(x, y)
+    sheet.box("li", x, y - CONTACT / 2, mirror["columns"][0][0], y + CONTACT / 2)
+    for k in (1, 3):
+        sheet.column_li(mirror, k, height - 0.47)
+
+    # VBP: mirror drains, M2 drain
+    drain = m2["columns"][1][0]
+    for k in (0, 4):
+        sheet.column_li(mirror, k, ROW_VBP_OUT - 0.17)
+        sheet.column_mcon(mirror["columns"][k][0], ROW_VBP_OUT)
+    sheet.column_li(m2, 1, M2_DRAIN + 0.17)
+    sheet.column_mcon(drain, M2_DRAIN)
+    sheet.box("met1", mirror["columns"][0][0] - 0.145, ROW_VBP_OUT - TRACK / 2,
+              drain + 0.145, ROW_VBP_OUT + TRACK / 2)
+    sheet.box("met1", drain - 0.145, M2_DRAIN - 0.145, drain + 0.145, ROW_VBP_OUT)
+
+    # VBN: mirror middle drain, M4 drain
+    diode = m4["columns"][1][0]
+    middle = mirror["columns"][2][0]
+    sheet.column_li(mirror, 2, ROW_VBN_OUT - 0.17)
+    sheet.column_mcon(middle, ROW_VBN_OUT)
+    sheet.column_li(m4, 1, M4_DRAIN + 0.17)
+    sheet.column_mcon(diode, M4_DRAIN)
+    sheet.box("met1", diode - 0.145, M4_DRAIN - 0.145, diode + 0.145, ROW_VBN_OUT + TRACK / 2)
+    sheet.box("met1", diode - 0.145, ROW_VBN_OUT - TRACK / 2, middle + 0.145, ROW_VBN_OUT + TRACK / 2)
+
+    # DEGEN: M2 sources along the bottom to R1
+    for k in (0, 2):
+        sheet.column_li(m2, k, ROW_DEGEN - 0.17)
+        sheet.column_mcon(m2["columns"][k][0], ROW_DEGEN)
+
+    # resistors
+    r1_left, r1_width, r1_length = R1
+    r1 = draw_resistor(sheet, r1_left, r1_width, r1_length)
+    r2 = [draw_resistor(sheet, r2_left + k * R2_PITCH, r2_width, r2_length) for k in range(segments)]
+    right = r2_left + (segments - 1) * R2_PITCH + r2_width
+    r2_top = BODY_BOTTOM + r2_length + HEAD
+    sheet.box("rpm", r1_left - 0.46, BODY_BOTTOM - HEAD - 0.2, right + 0.46, r2_top + 0.2)
+    sheet.box("psdm", r1_left - 0.11, BODY_BOTTOM - HEAD - 0.11, right + 0.11, r2_top + 0.11)
+
+    # R1 from DEGEN up to VSS, taken down in met2
+    centre, low, high = r1
+    head_metal(sheet, centre, low, r1_width)
+    head_metal(sheet, centre, high, r1_width)
+    sheet.box("met1", m2["columns"][0][0] - 0.145, ROW_DEGEN - TRACK / 2, centre - 0.5, ROW_DEGEN + TRACK / 2)
+    sheet.box("met1", centre - 0.8, ROW_DEGEN - TRACK / 2, centre - 0.5, low)
+    sheet.square("via", centre, high, VIA)
+    sheet.square("via", centre, RAIL / 2, VIA)
+    sheet.box("met2", centre - 0.17, RAIL / 2 - 0.16, centre + 0.17, high + 0.16)
+
+    # R2 from VSS up to VBP, segments joined at alternate ends
+    for k in range(segments - 1):
+        y = r2[k][2] if k % 2 == 0 else r2[k][1] - HEAD / 2
+        x = r2_left + k * R2_PITCH
+        sheet.box("li", x, y, x + R2_PITCH + r2_width, y + HEAD / 2)
+    centre, low, _ = r2[0]
+    head_metal(sheet, centre, low, r2_width)
+    sheet.box("met1", centre - 0.16, RAIL / 2, centre + 0.16, low)
+    centre, _, high = r2[-1]
+    head_metal(sheet, centre, high, r2_width)
+    sheet.square("via", centre, high, VIA)
+    sheet.square("via", drain, ROW_VBP_OUT, VIA)
+    sheet.square("met1", drain, ROW_VBP_OUT, 0.32)
+    sheet.box("met2", drain - 0.17, ROW_VBP_OUT - 0.16, drain + 0.17, high + 0.17)
+    sheet.box("met2", drain - 0.17, high - 0.17, centre + 0.16, high + 0.17)
+
+    # ports
+    sheet.port("met1", "VSS", 0, 0, 0.50, RAIL)
+    sheet.port("met1", "VDD", 0, height - RAIL, 0.50, height)
+    x, y = CTRL_AT
+    sheet.port("met1", "VCTRL", x - 0.16, y, x + 0.16, y + 0.45)
+    sheet.port("met1", "VBN", diode - 0.145, 5.0, diode + 0.145, 5.5)
+    sheet.port("met1", "VBP", drain - 0.145, 5.0, drain + 0.145, 5.5)
+    sheet.box("boundary", 0, 0, width, height)
+    return cell
+
+
+# -----------------------------------------------------------------------------
 # Sampler row
 # -----------------------------------------------------------------------------
 def copy_kit_cells(layout, names):
@@ -656,9 +961,9 @@ def draw_tap_drop(layout):
     return cell
 
 
-def draw_line_samplers(layout, line, samplers, drop, loads):
+def draw_line(layout, line, samplers, drop, loads, driver_load, decap):
     samplers, flops, buffer, end = samplers
-    cell = layout.create_cell("line_samplers")
+    cell = layout.create_cell("tdc_line")
     cell.insert(db.CellInstArray(line.cell_index(), db.Trans()))
     cell.insert(db.CellInstArray(samplers.cell_index(), db.Trans(db.Trans.M0, 0, nm(SAMPLER_TOP))))
     for k in range(LINE_TAPS):
@@ -672,9 +977,13 @@ def draw_line_samplers(layout, line, samplers, drop, loads):
         cell.insert(db.CellInstArray(load.cell_index(), db.Trans(nm(k * CELL_WIDTH), nm(CELL_HEIGHT))))
     top = draw_line_ends(layout, cell)
 
+    # driver load before the row, decoupling after it
+    width = line.dbbox().width()
+    cell.insert(db.CellInstArray(driver_load.cell_index(), db.Trans(nm(-LOAD_BLOCK), 0)))
+    cell.insert(db.CellInstArray(decap.cell_index(), db.Trans(nm(width), 0)))
+
     # sampler supply tied to VDD at both ends
     sheet = Sheet(layout, cell)
-    width = line.dbbox().width()
     rail = SAMPLER_TOP - SITE_HEIGHT
     bottom = rail - RAIL / 2
     sheet.box("met1", 0, bottom, flops[0], rail + RAIL / 2)
@@ -685,7 +994,11 @@ def draw_line_samplers(layout, line, samplers, drop, loads):
         sheet.box("met3", x - DROP / 2, rail - DROP / 2, x + DROP / 2, CELL_HEIGHT - RAIL / 2 + DROP / 2)
 
     # ports
-    row_ports(sheet, width, "pre0", "tail")
+    left = -LOAD_BLOCK
+    for net, y in (("VBN", ROW_VBN), ("RESET", ROW_RESET), ("VBP", ROW_VBP)):
+        sheet.port("met2", net, left, y - STRAP / 2, left + 0.50, y + STRAP / 2)
+    sheet.port("met1", "VSS", left, 0, left + 0.50, RAIL)
+    sheet.port("met1", "VDD", left, CELL_HEIGHT - RAIL, left + 0.50, CELL_HEIGHT)
     counters = len(COUNTERS)
     outputs = [f"CNT_Q{k}" for k in range(counters - 1)] + ["PAR_Q"]
     for k in range(counters):
@@ -697,7 +1010,7 @@ def draw_line_samplers(layout, line, samplers, drop, loads):
         sheet.port("met3", f"TAP_Q{k}", x - DROP / 2, bottom, x + DROP / 2, bottom + 0.30)
     x, y = buffer + BUFFER_IN[0], SAMPLER_TOP - BUFFER_IN[1]
     sheet.port("met1", "CLK", x - 0.16, y - 0.14, x + 0.16, y + 0.14)
-    sheet.box("boundary", DRIVER_AT - 0.19, bottom, width, top)
+    sheet.box("boundary", left, bottom, width + decap.dbbox().right, top)
     return cell
 
 
@@ -724,16 +1037,17 @@ def render(gds, cell_name, png, pixels, window=None):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--out", default="build/layout/tdc_line.gds")
-    parser.add_argument("--png", default="", help="folder for pictures of the cell and the row")
+    parser.add_argument("--png", default="", help="folder for pictures of the cell, the line and bias_gen")
     args = parser.parse_args()
 
     layout = db.Layout()
     layout.dbu = 0.001
     leaf = draw_starved_cell(layout)
-    draw_row(layout, leaf, 4)
     line = draw_line_row(layout, leaf)
     loads = {name: draw_gate_load(layout, name) for name in LOAD_GATES}
-    draw_line_samplers(layout, line, draw_sampler_row(layout), draw_tap_drop(layout), loads)
+    draw_line(layout, line, draw_sampler_row(layout), draw_tap_drop(layout), loads,
+              draw_driver_load(layout), draw_bias_decap(layout))
+    draw_bias_gen(layout)
 
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
@@ -742,19 +1056,8 @@ def main():
     if args.png:
         folder = Path(args.png)
         folder.mkdir(parents=True, exist_ok=True)
-        render(out, "starved_cell", folder / "starved_cell.png", 600)
-        render(out, "starved_row4", folder / "starved_row4.png", 1200)
-        render(out, "line_samplers", folder / "line_samplers.png", 2400)
-        bottom, top = SAMPLER_TOP - SITE_HEIGHT - 0.5, END_TOP + RAIL / 2 + 0.2
-        details = {
-            "detail":   (PRE_DELAY + 1) * CELL_WIDTH - 1.0,
-            "spine":    (PRE_DELAY + 1 + CENTRE_SLOT) * CELL_WIDTH - 8.0,
-            "counters": DRIVER_AT - 0.5,
-            "end":      (PRE_DELAY + LINE_TAPS - 1) * CELL_WIDTH - 1.0,
-        }
-        for name, left in details.items():
-            window = db.DBox(left, bottom, left + 3 * CELL_WIDTH + 2.0, top)
-            render(out, "line_samplers", folder / f"line_samplers_{name}.png", 1400, window)
+        for name, pixels in (("starved_cell", 600), ("tdc_line", 1600), ("bias_gen", 600)):
+            render(out, name, folder / f"{name}_layout.png", pixels)
 
 
 if __name__ == "__main__":

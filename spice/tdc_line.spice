@@ -3,7 +3,8 @@
 * =============================================================================
 * The column line and the loop's replica are this one subcircuit. LAUNCH is
 * the undelayed launch edge (the raw clock in the replica) and CLK the gated
-* sampler clock.
+* sampler clock. Wires carry no estimates here: their loads come from the
+* extraction of the drawn line.
 
 .subckt tdc_line LAUNCH RESET CLK
 + TAP_Q0 TAP_Q1 TAP_Q2 TAP_Q3 TAP_Q4 TAP_Q5 TAP_Q6 TAP_Q7 TAP_Q8 TAP_Q9 TAP_Q10
@@ -91,14 +92,6 @@ xgn_d_pre7 VSS pre7 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218
 xgp_d_pre7 VDD pre7 VDD VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
 xgn_m_pre7 VSS pre7 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
 xgp_m_pre7 VDD pre7 VDD VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.64 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0.4531 nrs=0.4531 sa=0 sb=0 sd=0 mult=1 m=1
-* cell to cell wires
-cpre1 pre1 VSS 2f
-cpre2 pre2 VSS 2f
-cpre3 pre3 VSS 2f
-cpre4 pre4 VSS 2f
-cpre5 pre5 VSS 2f
-cpre6 pre6 VSS 2f
-cpre7 pre7 VSS 2f
 
 * ---------------------------------------------------------------------------
 * Delay line
@@ -146,50 +139,50 @@ xend tap32 tail RESET VBN VBP VDD VSS starved_cell
 * ---------------------------------------------------------------------------
 * Tap samplers
 * ---------------------------------------------------------------------------
-xff_tap0  ck0  tap0  VSS VSS VDD VDD TAP_Q0  sky130_fd_sc_hd__dfxtp_1
-xff_tap1  ck1  tap1  VSS VSS VDD VDD TAP_Q1  sky130_fd_sc_hd__dfxtp_1
-xff_tap2  ck2  tap2  VSS VSS VDD VDD TAP_Q2  sky130_fd_sc_hd__dfxtp_1
-xff_tap3  ck3  tap3  VSS VSS VDD VDD TAP_Q3  sky130_fd_sc_hd__dfxtp_1
-xff_tap4  ck4  tap4  VSS VSS VDD VDD TAP_Q4  sky130_fd_sc_hd__dfxtp_1
-xff_tap5  ck5  tap5  VSS VSS VDD VDD TAP_Q5  sky130_fd_sc_hd__dfxtp_1
-xff_tap6  ck6  tap6  VSS VSS VDD VDD TAP_Q6  sky130_fd_sc_hd__dfxtp_1
-xff_tap7  ck7  tap7  VSS VSS VDD VDD TAP_Q7  sky130_fd_sc_hd__dfxtp_1
-xff_tap8  ck8  tap8  VSS VSS VDD VDD TAP_Q8  sky130_fd_sc_hd__dfxtp_1
-xff_tap9  ck9  tap9  VSS VSS VDD VDD TAP_Q9  sky130_fd_sc_hd__dfxtp_1
-xff_tap10 ck10 tap10 VSS VSS VDD VDD TAP_Q10 sky130_fd_sc_hd__dfxtp_1
-xff_tap11 ck11 tap11 VSS VSS VDD VDD TAP_Q11 sky130_fd_sc_hd__dfxtp_1
-xff_tap12 ck12 tap12 VSS VSS VDD VDD TAP_Q12 sky130_fd_sc_hd__dfxtp_1
-xff_tap13 ck13 tap13 VSS VSS VDD VDD TAP_Q13 sky130_fd_sc_hd__dfxtp_1
-xff_tap14 ck14 tap14 VSS VSS VDD VDD TAP_Q14 sky130_fd_sc_hd__dfxtp_1
-xff_tap15 ck15 tap15 VSS VSS VDD VDD TAP_Q15 sky130_fd_sc_hd__dfxtp_1
-xff_tap16 ck16 tap16 VSS VSS VDD VDD TAP_Q16 sky130_fd_sc_hd__dfxtp_1
-xff_tap17 ck17 tap17 VSS VSS VDD VDD TAP_Q17 sky130_fd_sc_hd__dfxtp_1
-xff_tap18 ck18 tap18 VSS VSS VDD VDD TAP_Q18 sky130_fd_sc_hd__dfxtp_1
-xff_tap19 ck19 tap19 VSS VSS VDD VDD TAP_Q19 sky130_fd_sc_hd__dfxtp_1
-xff_tap20 ck20 tap20 VSS VSS VDD VDD TAP_Q20 sky130_fd_sc_hd__dfxtp_1
-xff_tap21 ck21 tap21 VSS VSS VDD VDD TAP_Q21 sky130_fd_sc_hd__dfxtp_1
-xff_tap22 ck22 tap22 VSS VSS VDD VDD TAP_Q22 sky130_fd_sc_hd__dfxtp_1
-xff_tap23 ck23 tap23 VSS VSS VDD VDD TAP_Q23 sky130_fd_sc_hd__dfxtp_1
-xff_tap24 ck24 tap24 VSS VSS VDD VDD TAP_Q24 sky130_fd_sc_hd__dfxtp_1
-xff_tap25 ck25 tap25 VSS VSS VDD VDD TAP_Q25 sky130_fd_sc_hd__dfxtp_1
-xff_tap26 ck26 tap26 VSS VSS VDD VDD TAP_Q26 sky130_fd_sc_hd__dfxtp_1
-xff_tap27 ck27 tap27 VSS VSS VDD VDD TAP_Q27 sky130_fd_sc_hd__dfxtp_1
-xff_tap28 ck28 tap28 VSS VSS VDD VDD TAP_Q28 sky130_fd_sc_hd__dfxtp_1
-xff_tap29 ck29 tap29 VSS VSS VDD VDD TAP_Q29 sky130_fd_sc_hd__dfxtp_1
-xff_tap30 ck30 tap30 VSS VSS VDD VDD TAP_Q30 sky130_fd_sc_hd__dfxtp_1
-xff_tap31 ck31 tap31 VSS VSS VDD VDD TAP_Q31 sky130_fd_sc_hd__dfxtp_1
-xff_tap32 ck32 tap32 VSS VSS VDD VDD TAP_Q32 sky130_fd_sc_hd__dfxtp_1
+xff_tap0  ck0 tap0  VSS VSS VDD VDD TAP_Q0  sky130_fd_sc_hd__dfxtp_1
+xff_tap1  ck0 tap1  VSS VSS VDD VDD TAP_Q1  sky130_fd_sc_hd__dfxtp_1
+xff_tap2  ck0 tap2  VSS VSS VDD VDD TAP_Q2  sky130_fd_sc_hd__dfxtp_1
+xff_tap3  ck0 tap3  VSS VSS VDD VDD TAP_Q3  sky130_fd_sc_hd__dfxtp_1
+xff_tap4  ck0 tap4  VSS VSS VDD VDD TAP_Q4  sky130_fd_sc_hd__dfxtp_1
+xff_tap5  ck0 tap5  VSS VSS VDD VDD TAP_Q5  sky130_fd_sc_hd__dfxtp_1
+xff_tap6  ck0 tap6  VSS VSS VDD VDD TAP_Q6  sky130_fd_sc_hd__dfxtp_1
+xff_tap7  ck0 tap7  VSS VSS VDD VDD TAP_Q7  sky130_fd_sc_hd__dfxtp_1
+xff_tap8  ck0 tap8  VSS VSS VDD VDD TAP_Q8  sky130_fd_sc_hd__dfxtp_1
+xff_tap9  ck0 tap9  VSS VSS VDD VDD TAP_Q9  sky130_fd_sc_hd__dfxtp_1
+xff_tap10 ck0 tap10 VSS VSS VDD VDD TAP_Q10 sky130_fd_sc_hd__dfxtp_1
+xff_tap11 ck0 tap11 VSS VSS VDD VDD TAP_Q11 sky130_fd_sc_hd__dfxtp_1
+xff_tap12 ck0 tap12 VSS VSS VDD VDD TAP_Q12 sky130_fd_sc_hd__dfxtp_1
+xff_tap13 ck0 tap13 VSS VSS VDD VDD TAP_Q13 sky130_fd_sc_hd__dfxtp_1
+xff_tap14 ck0 tap14 VSS VSS VDD VDD TAP_Q14 sky130_fd_sc_hd__dfxtp_1
+xff_tap15 ck0 tap15 VSS VSS VDD VDD TAP_Q15 sky130_fd_sc_hd__dfxtp_1
+xff_tap16 ck0 tap16 VSS VSS VDD VDD TAP_Q16 sky130_fd_sc_hd__dfxtp_1
+xff_tap17 ck0 tap17 VSS VSS VDD VDD TAP_Q17 sky130_fd_sc_hd__dfxtp_1
+xff_tap18 ck0 tap18 VSS VSS VDD VDD TAP_Q18 sky130_fd_sc_hd__dfxtp_1
+xff_tap19 ck0 tap19 VSS VSS VDD VDD TAP_Q19 sky130_fd_sc_hd__dfxtp_1
+xff_tap20 ck0 tap20 VSS VSS VDD VDD TAP_Q20 sky130_fd_sc_hd__dfxtp_1
+xff_tap21 ck0 tap21 VSS VSS VDD VDD TAP_Q21 sky130_fd_sc_hd__dfxtp_1
+xff_tap22 ck0 tap22 VSS VSS VDD VDD TAP_Q22 sky130_fd_sc_hd__dfxtp_1
+xff_tap23 ck0 tap23 VSS VSS VDD VDD TAP_Q23 sky130_fd_sc_hd__dfxtp_1
+xff_tap24 ck0 tap24 VSS VSS VDD VDD TAP_Q24 sky130_fd_sc_hd__dfxtp_1
+xff_tap25 ck0 tap25 VSS VSS VDD VDD TAP_Q25 sky130_fd_sc_hd__dfxtp_1
+xff_tap26 ck0 tap26 VSS VSS VDD VDD TAP_Q26 sky130_fd_sc_hd__dfxtp_1
+xff_tap27 ck0 tap27 VSS VSS VDD VDD TAP_Q27 sky130_fd_sc_hd__dfxtp_1
+xff_tap28 ck0 tap28 VSS VSS VDD VDD TAP_Q28 sky130_fd_sc_hd__dfxtp_1
+xff_tap29 ck0 tap29 VSS VSS VDD VDD TAP_Q29 sky130_fd_sc_hd__dfxtp_1
+xff_tap30 ck0 tap30 VSS VSS VDD VDD TAP_Q30 sky130_fd_sc_hd__dfxtp_1
+xff_tap31 ck0 tap31 VSS VSS VDD VDD TAP_Q31 sky130_fd_sc_hd__dfxtp_1
+xff_tap32 ck0 tap32 VSS VSS VDD VDD TAP_Q32 sky130_fd_sc_hd__dfxtp_1
 
-* counter and launch-parity samplers, at the two ends of the spine
-xff_cnt0 ck33 CNT0 VSS VSS VDD VDD CNT_Q0 sky130_fd_sc_hd__dfxtp_1
-xff_cnt1 ck34 CNT1 VSS VSS VDD VDD CNT_Q1 sky130_fd_sc_hd__dfxtp_1
-xff_cnt2 ck35 CNT2 VSS VSS VDD VDD CNT_Q2 sky130_fd_sc_hd__dfxtp_1
-xff_cnt3 ck36 CNT3 VSS VSS VDD VDD CNT_Q3 sky130_fd_sc_hd__dfxtp_1
-xff_cnt4 ck37 CNT4 VSS VSS VDD VDD CNT_Q4 sky130_fd_sc_hd__dfxtp_1
-xff_cnt5 ck38 CNT5 VSS VSS VDD VDD CNT_Q5 sky130_fd_sc_hd__dfxtp_1
-xff_cnt6 ck39 CNT6 VSS VSS VDD VDD CNT_Q6 sky130_fd_sc_hd__dfxtp_1
-xff_cnt7 ck40 CNT7 VSS VSS VDD VDD CNT_Q7 sky130_fd_sc_hd__dfxtp_1
-xff_par  ck41 PAR  VSS VSS VDD VDD PAR_Q  sky130_fd_sc_hd__dfxtp_1
+* counter and launch-parity samplers, on the spine's arm before tap 0
+xff_cnt0 ck0 CNT0 VSS VSS VDD VDD CNT_Q0 sky130_fd_sc_hd__dfxtp_1
+xff_cnt1 ck0 CNT1 VSS VSS VDD VDD CNT_Q1 sky130_fd_sc_hd__dfxtp_1
+xff_cnt2 ck0 CNT2 VSS VSS VDD VDD CNT_Q2 sky130_fd_sc_hd__dfxtp_1
+xff_cnt3 ck0 CNT3 VSS VSS VDD VDD CNT_Q3 sky130_fd_sc_hd__dfxtp_1
+xff_cnt4 ck0 CNT4 VSS VSS VDD VDD CNT_Q4 sky130_fd_sc_hd__dfxtp_1
+xff_cnt5 ck0 CNT5 VSS VSS VDD VDD CNT_Q5 sky130_fd_sc_hd__dfxtp_1
+xff_cnt6 ck0 CNT6 VSS VSS VDD VDD CNT_Q6 sky130_fd_sc_hd__dfxtp_1
+xff_cnt7 ck0 CNT7 VSS VSS VDD VDD CNT_Q7 sky130_fd_sc_hd__dfxtp_1
+xff_par  ck0 PAR  VSS VSS VDD VDD PAR_Q  sky130_fd_sc_hd__dfxtp_1
 
 * ---------------------------------------------------------------------------
 * Monitor buffers
@@ -265,132 +258,11 @@ xgp_m_tap31 VDD tap31 VDD VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.64 nf=1 ad=
 * ---------------------------------------------------------------------------
 * Clock spine
 * ---------------------------------------------------------------------------
-* One clkbuf_8 at the centre feeds two arms of 21 clock pins each. Arm
-* segments are wire estimates: 5 um of met1 between pins, about 1 ohm and
-* 0.6 fF each, with the 1.8 fF clock pin at every tap.
-xspine CLK VSS VSS VDD VDD spine sky130_fd_sc_hd__clkbuf_8
-rarm_a  spine ck20 2
-rarm_b  spine ck21 2
-rs0  ck0  ck1  1
-rs1  ck1  ck2  1
-rs2  ck2  ck3  1
-rs3  ck3  ck4  1
-rs4  ck4  ck5  1
-rs5  ck5  ck6  1
-rs6  ck6  ck7  1
-rs7  ck7  ck8  1
-rs8  ck8  ck9  1
-rs9  ck9  ck10 1
-rs10 ck10 ck11 1
-rs11 ck11 ck12 1
-rs12 ck12 ck13 1
-rs13 ck13 ck14 1
-rs14 ck14 ck15 1
-rs15 ck15 ck16 1
-rs16 ck16 ck17 1
-rs17 ck17 ck18 1
-rs18 ck18 ck19 1
-rs19 ck19 ck20 1
-rs21 ck21 ck22 1
-rs22 ck22 ck23 1
-rs23 ck23 ck24 1
-rs24 ck24 ck25 1
-rs25 ck25 ck26 1
-rs26 ck26 ck27 1
-rs27 ck27 ck28 1
-rs28 ck28 ck29 1
-rs29 ck29 ck30 1
-rs30 ck30 ck31 1
-rs31 ck31 ck32 1
-rs32 ck32 ck33 1
-rs33 ck33 ck34 1
-rs34 ck34 ck35 1
-rs35 ck35 ck36 1
-rs36 ck36 ck37 1
-rs37 ck37 ck38 1
-rs38 ck38 ck39 1
-rs39 ck39 ck40 1
-rs40 ck40 ck41 1
-
-* spine wire, 0.6 fF a segment
-cs0 ck0 VSS 0.6f
-cs1 ck1 VSS 0.6f
-cs2 ck2 VSS 0.6f
-cs3 ck3 VSS 0.6f
-cs4 ck4 VSS 0.6f
-cs5 ck5 VSS 0.6f
-cs6 ck6 VSS 0.6f
-cs7 ck7 VSS 0.6f
-cs8 ck8 VSS 0.6f
-cs9 ck9 VSS 0.6f
-cs10 ck10 VSS 0.6f
-cs11 ck11 VSS 0.6f
-cs12 ck12 VSS 0.6f
-cs13 ck13 VSS 0.6f
-cs14 ck14 VSS 0.6f
-cs15 ck15 VSS 0.6f
-cs16 ck16 VSS 0.6f
-cs17 ck17 VSS 0.6f
-cs18 ck18 VSS 0.6f
-cs19 ck19 VSS 0.6f
-cs20 ck20 VSS 0.6f
-cs21 ck21 VSS 0.6f
-cs22 ck22 VSS 0.6f
-cs23 ck23 VSS 0.6f
-cs24 ck24 VSS 0.6f
-cs25 ck25 VSS 0.6f
-cs26 ck26 VSS 0.6f
-cs27 ck27 VSS 0.6f
-cs28 ck28 VSS 0.6f
-cs29 ck29 VSS 0.6f
-cs30 ck30 VSS 0.6f
-cs31 ck31 VSS 0.6f
-cs32 ck32 VSS 0.6f
-cs33 ck33 VSS 0.6f
-cs34 ck34 VSS 0.6f
-cs35 ck35 VSS 0.6f
-cs36 ck36 VSS 0.6f
-cs37 ck37 VSS 0.6f
-cs38 ck38 VSS 0.6f
-cs39 ck39 VSS 0.6f
-cs40 ck40 VSS 0.6f
-cs41 ck41 VSS 0.6f
-
-* tap wires, 2 fF each (cell to cell and to the D pin)
-ctap0 tap0 VSS 2f
-ctap1 tap1 VSS 2f
-ctap2 tap2 VSS 2f
-ctap3 tap3 VSS 2f
-ctap4 tap4 VSS 2f
-ctap5 tap5 VSS 2f
-ctap6 tap6 VSS 2f
-ctap7 tap7 VSS 2f
-ctap8 tap8 VSS 2f
-ctap9 tap9 VSS 2f
-ctap10 tap10 VSS 2f
-ctap11 tap11 VSS 2f
-ctap12 tap12 VSS 2f
-ctap13 tap13 VSS 2f
-ctap14 tap14 VSS 2f
-ctap15 tap15 VSS 2f
-ctap16 tap16 VSS 2f
-ctap17 tap17 VSS 2f
-ctap18 tap18 VSS 2f
-ctap19 tap19 VSS 2f
-ctap20 tap20 VSS 2f
-ctap21 tap21 VSS 2f
-ctap22 tap22 VSS 2f
-ctap23 tap23 VSS 2f
-ctap24 tap24 VSS 2f
-ctap25 tap25 VSS 2f
-ctap26 tap26 VSS 2f
-ctap27 tap27 VSS 2f
-ctap28 tap28 VSS 2f
-ctap29 tap29 VSS 2f
-ctap30 tap30 VSS 2f
-ctap31 tap31 VSS 2f
-ctap32 tap32 VSS 2f
-ctail tail VSS 2f
+* One clkbuf_8 at the centre feeds two arms of 21 clock pins each, at the
+* drawn sampler pitch of 12.68 um. The spine is one net, named ck0 because
+* the benches probe the tap 0 clock pin by that name; its arms' resistance
+* and capacitance come from extraction.
+xspine CLK VSS VSS VDD VDD ck0 sky130_fd_sc_hd__clkbuf_8
 
 * ---------------------------------------------------------------------------
 * Bias decoupling
