@@ -128,3 +128,30 @@ def score(events, stops, counters, latency, lsb, after=-np.inf):
         errors.append(code_error(value, ideal_code(window[-1], edge, counter, latency, lsb)))
     missed = int(np.count_nonzero(stops > after)) - taken
     return np.asarray(errors), spurious, missed
+
+
+def stop_outcomes(events, stops, counters, latency, lsb, after=-np.inf, tolerance=1.0):
+    """What became of each STOP: no word, a correct word or a wrong one.
+
+    Each event belongs to the last STOP before its edge. The first event of a
+    STOP is scored against it, and is correct within 'tolerance' LSB; a
+    further event of the same STOP, or one with no STOP behind it, is
+    spurious. Returns a list of (stop, word_error) with None for no word, and
+    the spurious count.
+    """
+    stops = np.sort(np.asarray(stops, dtype=float))
+    if not np.all(np.isfinite(stops)):
+        raise MeasureError("a STOP time is not a number")
+    if len(counters) != len(events):
+        raise MeasureError("one counter value is needed for each event")
+    if not tolerance > 0:
+        raise MeasureError("the tolerance must be positive")
+    stops = stops[stops > after]
+    errors, spurious = [None] * stops.size, 0
+    for (edge, value), counter in zip(events, counters):
+        behind = np.nonzero(stops < edge)[0]
+        if behind.size == 0 or errors[behind[-1]] is not None:
+            spurious += 1
+            continue
+        errors[behind[-1]] = code_error(value, ideal_code(stops[behind[-1]], edge, counter, latency, lsb))
+    return list(zip(stops.tolist(), errors)), spurious

@@ -287,6 +287,44 @@ def overshoot(errors, final):
     return max(0.0, past.max()) / abs(start)
 
 
+def step_recovery(starts, errors, first, band, before):
+    """Recovery of the loop's phase error from a disturbance after lock.
+
+    first: start of the first launch that the disturbance can reach. The
+    settled error is the mean of the launches in the 'before' ahead of it.
+    Returns (settled, peak, settling, overshoot): the signed largest
+    departure from the settled error, the time from 'first' to the launch
+    after which every error stays within band of the settled one (None when
+    the last four cycles are not all inside it), and the largest swing to
+    the other side as a share of the peak.
+    """
+    starts = np.asarray(starts, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if starts.size == 0 or starts.shape != errors.shape:
+        raise MeasureError("no loop cycles to judge")
+    if not (np.all(np.isfinite(starts)) and np.all(np.isfinite(errors))):
+        raise MeasureError("a loop cycle's time or error is not a number")
+    if not (band > 0 and before > 0):
+        raise MeasureError("the band and the settling window must be positive")
+    quiet = (starts >= first - before) & (starts < first)
+    if np.count_nonzero(quiet) < 4:
+        raise MeasureError("fewer than four loop cycles before the disturbance")
+    settled = float(np.mean(errors[quiet]))
+    later = starts >= first
+    if np.count_nonzero(later) < 4:
+        raise MeasureError("fewer than four loop cycles after the disturbance")
+    deviation = errors[later] - settled
+    peak = float(deviation[np.argmax(np.abs(deviation))])
+    outside = np.nonzero(np.abs(deviation) > band)[0]
+    if outside.size and outside[-1] >= deviation.size - 4:
+        settling = None
+    else:
+        settling = starts[later][outside[-1] + 1] - first if outside.size else 0.0
+    past = -deviation * np.sign(peak) if peak else np.zeros_like(deviation)
+    swing = max(0.0, float(past.max())) / abs(peak) if peak else 0.0
+    return settled, peak, settling, swing
+
+
 # -----------------------------------------------------------------------------
 # Power
 # -----------------------------------------------------------------------------
