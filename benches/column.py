@@ -355,7 +355,13 @@ def lock_figures(vectors):
     yield "lock_periods", f"{np.mean(replica_delays(vectors, end - SETTLE_WINDOW, end)) / PERIOD:.4f}"
     yield "overshoot_pct", f"{measure.overshoot(errors, settled) * 100:.1f}"
     yield "lock_reached", int(reached)
-    yield "lock_ns", f"{lock * 1e9:.2f}"
+
+    # A lock not seen in the run has no time to print, so its row fails
+    # while every other figure stands.
+    if reached:
+        yield "lock_ns", f"{lock * 1e9:.2f}"
+    else:
+        yield "lock_not_seen_in_ns", f"{lock * 1e9:.2f}"
 
 
 def activity_figures(vectors, first_stop):
@@ -466,14 +472,8 @@ def power_figures(vectors):
     yield "power_mw", f"{total * 1e3:.4f}"
 
 
-def main():
-    FOLDER.mkdir(parents=True, exist_ok=True)
-    figures = Figures()
-
-    # the lock run needs nothing from the characterisation
-    lock_run = start("lock", lock_deck())
-
-    # near-lock VCTRL, front-end delay and sampler offset
+def characterise():
+    """Near-lock VCTRL, front-end delay and sampler offset."""
     finish(start("delay", delay_deck()))
     points = line_delays()
     for vctrl, delay in points[np.isfinite(points[:, 1])]:
@@ -484,33 +484,53 @@ def main():
     coarse = simulate("char", sampler_deck(vctrl))
     front = front_end_delay(coarse)
     print(f"front_end_delay_ps = {front * 1e12:.1f}", flush=True)
-    offset = None
+    offset, trouble = None, None
     try:
         centre = launch_for_flip(coarse, 30e-12)
         offset = decision_offset(simulate("char", sampler_deck(vctrl, centre, 2e-12)))
         print(f"sampler_offset_ps = {offset * 1e12:.1f}", flush=True)
     except MeasureError as error:
-        figures.failures.append(f"sampler: {error}")
+        trouble = f"sampler: {error}"
+    return vctrl, front, offset, trouble
 
-    # events from near lock, while the lock run goes on
-    spaced, pair = event_cycles()
-    targets = [stop_target(cycle, fine) for fine, cycle in enumerate(spaced)]
-    targets += [stop_target(cycle, fine) for cycle, fine in zip(pair, PAIR_CODES)]
-    event_run = start("event", event_deck([target - front for target in targets], vctrl))
+
+def main():
+    FOLDER.mkdir(parents=True, exist_ok=True)
+    figures = Figures()
+
+    # the lock run needs nothing from the characterisation
+    lock_run = start("lock", lock_deck())
+
+    # events from near lock, while the lock run goes on. Where no control
+    # voltage gives one period, the lock run still ends and prints.
+    event_run, offset, targets = None, None, []
+    try:
+        vctrl, front, offset, trouble = characterise()
+        if trouble:
+            figures.failures.append(trouble)
+        spaced, pair = event_cycles()
+        targets = [stop_target(cycle, fine) for fine, cycle in enumerate(spaced)]
+        targets += [stop_target(cycle, fine) for cycle, fine in zip(pair, PAIR_CODES)]
+        event_run = start("event", event_deck([target - front for target in targets], vctrl))
+    except MeasureError as error:
+        figures.failures.append(f"characterisation: {error}")
 
     failed = []
     for run in (event_run, lock_run):
+        if run is None:
+            continue
         try:
             finish(run)
         except MeasureError as error:
             failed.append(str(error))
     if failed:
-        raise MeasureError("; ".join(failed))
+        raise MeasureError("; ".join(failed + figures.failures))
 
-    events = raw.read(FOLDER / "event.raw")
-    figures.group("events", lambda: event_figures(events, offset))
-    figures.group("activity", lambda: activity_figures(events, min(targets)))
-    figures.group("power", lambda: power_figures(events))
+    if event_run is not None:
+        events = raw.read(FOLDER / "event.raw")
+        figures.group("events", lambda: event_figures(events, offset))
+        figures.group("activity", lambda: activity_figures(events, min(targets)))
+        figures.group("power", lambda: power_figures(events))
     figures.group("loop", lambda: lock_figures(raw.read(FOLDER / "lock.raw")))
     if figures.failures:
         raise MeasureError("; ".join(figures.failures))

@@ -151,8 +151,8 @@ def figures(vectors):
     tap0, tap32 = launches(vectors, "v(xreplica.tap0)", "v(xreplica.tap32)")
     delays = tap32 - tap0
     first = delays[tap0 > RELEASE][0]
-    yield "lock_ns", f"{lock * 1e9:.2f}"
     yield "lock_reached", int(reached)
+    yield "lock_ns" if reached else "lock_not_seen_in_ns", f"{lock * 1e9:.2f}"
     yield "phase_error_ps", f"{settled * 1e12:.2f}"
     yield "overshoot_pct", f"{measure.overshoot(errors, settled) * 100:.1f}"
     yield "lock_periods", f"{np.mean(delays[tap0 >= end_time - SETTLE_WINDOW - PERIOD]) / PERIOD:.4f}"
