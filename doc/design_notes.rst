@@ -252,22 +252,65 @@ wire), at the four corners and at ff, 1.7 V, 85 C.
    The CI run's lock runs read 19.0 ps (slow) and 26.1 ps (slow_cold) of
    static phase error, where bench ``pump`` gives 3 to 8 ps at the same lock
    points with VCTRL held by a large capacitor. With the 50 kOhm zero
-   resistor in series with the loop capacitor, VCTRL itself carries only
-   wire capacitance, so every unbalanced part of a pump pulse swings it and
-   the switch currents with it. A loop run (bench ``loop``) with about
-   100 fF of MIM from VCTRL to VSS read 14.2 ps at slow_cold and 9.3 ps at
-   slow, with lock in 259 and 315 ns. That capacitor is not in the design
-   yet, and the run is the first recorded attempt at the row.
+   resistor in series with the loop capacitor, VCTRL itself carried only
+   wire capacitance, so every unbalanced part of a pump pulse swung it and
+   the switch currents with it. A 7 x 7 um MIM (about 100 fF, a fifth of
+   CL) from VCTRL to VSS is now in charge_pump. Bench ``loop`` with it
+   (schematic line, one run a corner): 7.5 ps at typical, 9.3 ps at slow,
+   14.2 ps at slow_cold and -3.2 ps at fast, with lock in 231, 315, 259
+   and 303 ns. A 10 x 10 um MIM was tried in the same bench: 13.6 ps at
+   slow_cold with lock in 307 ns, and at slow the loop had not settled in
+   the 480 ns run, so the smaller one stays. What is left at slow_cold is
+   the detector and pump offset itself (12.7 ps in bench ``pump``).
 
 3.12 Column span longer than the replica's
    The column's span read 4022 to 4031 ps over the corners in the CI run
-   while the replica locked 11 to 26 ps over one period, so the column runs
-   about 10 ps longer than the replica. The likely cause, not yet shown by
-   a run of its own, is the samplers' clocks. The clock gate stays open for one edge after each capture, so a STOP
-   that follows an event two cycles earlier launches the line while the
-   spine is high, and a dfxtp_1 loads its D 0.45 ps a stage more with its
-   clock high (note 2.9). The replica's samplers never see a clock. No fix
-   is in place yet.
+   while the replica locked 11 to 26 ps over one period, so the column ran
+   5 to 15 ps longer than the replica. The samplers' clock state was the
+   first suspect, because a dfxtp_1 loads its D 0.45 ps a stage more with
+   its clock high (note 2.9), and the column's gated clock is high after
+   each capture while the replica's is held low. Two scratch event runs at
+   typical, the CI run's event deck with every tap of both lines saved (not
+   committed), ruled that out: stages after the capture edge ran 0.08 ps
+   slower than the replica's mean. The column's spans came out at 4010.7,
+   4012.8 and 4016.8 ps (codes 28, 30 and 31), its first eight stages each
+   0.5 to 1 ps slower than the replica's and the rest within 0.5 ps. The
+   replica's own span moved from 3999 to 4013 ps with the column's events
+   over the same run, through the shared bias rails. The head of the
+   column's line starts on rails that its own pre-delay has just kicked,
+   while the replica's rails see a rising and a falling wave every period.
+   The excess is left as it is, and the row is met through the smaller
+   static error of note 3.11.
+
+3.13 Drawn line slower than its schematic
+   Extracted (capacitance only), the drawn line runs 38 to 54 % slower than
+   its schematic. Bench ``line`` (one run a corner, schematic without wire
+   estimates against extracted) gives a span at VCTRL = VDD of 2.31 against
+   3.25 ns at typical, 3.03 against 4.34 ns at slow and 1.81 against
+   2.49 ns at fast, and the one-period control voltage moves from 0.81 to
+   1.12 V at typical and from 0.74 to 0.94 V at fast. At slow no control
+   voltage reaches one period, so the loop cannot lock there with the drawn
+   line. Each cell carries about 14 fF of extracted wiring (6.4 fF on its
+   tap, 7.5 fF on its inner nodes) where the schematic estimated 2 fF. A
+   scratch run of the extracted line at slow with VBN at VDD and VBP at VSS
+   gave 3.81 ns, so the cell's own floor is 0.95 T, and a bias mirror with
+   twice the input device only reached 4.16 ns. The cell has to be resized
+   for its drawn loads (a floor near 3 ns at slow) and redrawn.
+
+   Attempt 1, drawn and extracted in a scratch copy, not taken into the
+   design: every device of the cell about 1.8 times wider (switches 4.4 and
+   2.95/2.2 um, starving devices 19, 32.8, 10.2 and 17.4 um), the cell
+   11.45 um tall at the same pitch, and bias_gen's input device at L 1.0
+   with diodes at two thirds of their width. DRC and LVS passed. Bench
+   ``line``: 3.41 ns at VCTRL = VDD at slow and 3.35 ns at slow_cold
+   against the 3.2 ns budget, one period at 0.99 and 1.01 V, floor 3.15 ns.
+   It costs 41 % more switching energy in the line (about 1.6 mW in the
+   replica at 250 MHz, over the power limit on its own) and twice the gate
+   load on the bias rails, whose lag sets the loop's zero (note 3.10). Width
+   alone would need 2.2 to 2.5 times the first cell. The line's energy and
+   its speed at slow have to be taken together, for example with fewer
+   stages in the pre-delay, less wiring a tap, or a replica that does not
+   run every period.
 
 4 Tools
 -------
@@ -561,3 +604,48 @@ Three targets were missed:
    chains (6 to 12 ps an edge), and about 12 ps rms comes from the pump, the
    buffer and the drivers. Doubling every detector device cut the spread by
    20 % for 86 uW and was not adopted.
+
+6.3 Loop from reset at other release phases
+   ``make review-release`` runs the loop alone from reset (schematic line
+   without wire estimates, typical). Released at phase 0 it locked in
+   293 ns with 16.2 % overshoot, 2.4 ps of static error and 1.0007 periods.
+   Released 50 ps after a reference edge (the wrong pairing), the detector
+   took a feedback edge first, as it does at every phase because its
+   start-up mask drops the arming reference edge; it ended at 1.0009
+   periods, so no harmonic lock, but still rang (15.9 % overshoot) at the
+   end of a 320 ns run. The phases of 90, 180 and 270 degrees and the wrong
+   pairing at slow_cold were not run.
+
+6.4 Kick on VCTRL after lock
+   ``make review-step`` puts 60 fC (30 uA for 2 ns) into VCTRL near lock.
+   At fast (schematic line) it lifted VCTRL by up to 381 mV through the
+   zero resistor, the phase error peaked at -574 ps, overshot 58 % and rang
+   (+341, -117 ps) without settling within the 240 ns run. The run at
+   slow_cold was not made. The loop's damping with the 100 fF on VCTRL is
+   the open item of note 3.10.
+
+6.5 Column events at the clock gate's edges
+   ``make review-events`` (whole IP, schematic line, typical): seven STOPs
+   aimed across the clock gate's setup window, 373 to 195 ps before a clock
+   edge, all gave correct words (0.02 to 0.74 LSB). After seven launches
+   the column was reset, and both events after it decoded correctly. Three
+   STOPs 9.5 ps before, 10.6 and 30.7 ps after ready returned gave no
+   launch and no word, which the design allows, so the column is blind for
+   at least 30 ps after ready. Totals: 0 wrong words, 0 spurious words. The
+   gated clock was not saved, so whether a runt clock occurred is not
+   shown.
+
+6.6 Reset, lock and events in one transient
+   ``make reset-lock-events`` (whole IP from both resets, schematic line,
+   typical, 3134 s): the loop had not settled when the first STOP came
+   (error +41 ps, ringing at about 110 ns from -1688 ps through +297, -76
+   and +44 ps, 17.2 % overshoot), so no lock time was seen in the run. All
+   12 STOPs still gave words (worst 0.82 LSB, none spurious, none missed).
+
+6.7 Step error
+   ``make step-error`` compares the near-lock event window at a 5 ps and
+   a 20 ps print step. It is built but was not run: the 5 ps window takes
+   about an hour. The line bench found that a 5 ps step reads the span
+   24 ps shorter at one VCTRL, while the DNL at a one-period span moved by
+   0.0005 LSB.
+

@@ -328,8 +328,11 @@ cases below.
      - high
      - A short lock run cannot measure a lock between its end and 1000 ns.
      - The lock run lasts 420 ns after release, the settled value comes
-       from its last 100 ns, and a lock not reached by then is printed as
-       the run's length, so the row fails and the bench does not.
+       from its last 100 ns. A lock not reached by then has no lock time
+       (the bench prints ``lock_not_seen_in_ns`` in its place), so the row
+       fails and the bench does not. Printing the run's length there, as
+       first done, would have passed a 420 ns run against the 1000 ns
+       limit.
      - Column bench, every corner, in CI.
    * - AR4
      - high

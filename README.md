@@ -184,15 +184,21 @@ first.
 | `make test` | runs the measurement code's tests (pytest), in seconds |
 | `make typical` | builds the netlists and runs the whole column at the typical corner; about 45 minutes, figures print when it ends, and a missed row ends it with an error |
 
+`make layout` draws tdc_line and bias_gen into `build/layout/tdc_line.gds`
+with `$PYTHON_EXE`, the Python that has the klayout module, and `make
+netlists` builds it too. `$PYTHON_EXE layout/tdc_line.py --out FILE --png
+doc/img` also redraws the pictures in `doc/img/`.
+
 Block benches run outside CI: `make block BENCH=name` runs one at the four
 locked and four crossed corners, `make crossed` runs each block's shortest
 bench at the crossed corners, and `make segment` the 30-sample mismatch of a
 four-cell segment.
 
 `bash .ci/run` is what CI runs: it installs the Python packages, builds the
-netlists from the xschem schematics, runs the tests, runs `signoff run -j 4`
-on every configuration in `signoff/`, and prints `signoff/pending`. At most
-eight ngspice run at once (two a column bench), each holding about 2 GB.
+netlists from the xschem schematics and the layout, runs the tests, runs
+`signoff run -j 4` on every configuration in `signoff/`, and prints
+`signoff/pending`. At most eight ngspice run at once (two a column bench),
+each holding about 2 GB.
 
 The project needs the machine's own tools: ngspice 45, xschem, the sky130A
 kit under `$PDK_ROOT`, Python 3, and `signoff`, the sign-off command.
@@ -208,9 +214,9 @@ all that failed stands in `signoff/pending`, with its reason.
 |---|---|
 | `xschem/` | leaf schematics: starved_cell, bias_gen, pfd, charge_pump, cp_buffer, spad_frontend |
 | `spice/` | hand-written SPICE: tdc_line, counter, column_ctrl, and the levels tdc_loop, tdc_column, tdc_top |
-| `benches/` | sign-off benches: `column.py` (whole IP), `dnl.sp` with `dnl_post.py`, `cp_buffer.sp`; block benches in `blocks.toml` (`pump.sp`, `bias.sp`, `loop.py`, `ctrl.py`, `segment.sp`, `frontend.sp`); the bench SPAD model |
+| `benches/` | sign-off benches: `column.py` (whole IP), `dnl.sp` with `dnl_post.py`, `cp_buffer.sp`, `line.py` (the line and its bias mirror alone, for `signoff/tdc_line.toml`); block benches in `blocks.toml` (`pump.sp`, `bias.sp`, `loop.py`, `ctrl.py`, `segment.sp`, `frontend.sp`); the bench SPAD model |
 | `tdc/` | measurement code: crossings, span, DNL, INL, lock settling, phase error, power (`measure.py`); conversion rule, event selection and scoring (`decode.py`); raw-file reader |
 | `tests/` | pytest cases of the measurement code; `tests/faults/` holds the planted faults |
 | `signoff/` | sign-off configuration, locked limits, pending list |
-| `layout/` | the script that draws the column line (`tdc_line.py`, KLayout's Python module), not complete yet |
+| `layout/` | the script that draws the column line and its bias mirror into one GDS (`tdc_line.py`, KLayout's Python module) |
 | `doc/` | design review record, design notes, layout pictures in `img/` |
