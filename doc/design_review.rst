@@ -69,8 +69,8 @@ last column, and its gap stands in ``signoff/pending``.
      - At inverter sizes a stage has about 4 % delay sigma, and the
        boundary bin fails the DNL row in half of the 8-sample runs.
      - Starving devices of at least 2.5 um² (NMOS) and 8 um² (PMOS).
-     - ``dnl`` row, 8 samples at slow, in CI. The 30-sample Monte Carlo of
-       a 4-cell segment is not a recorded make target yet.
+     - ``dnl`` row, 8 samples at slow, in CI. ``make segment`` runs the
+       30-sample Monte Carlo of a 4-cell segment (design notes 6.1).
    * - DR7
      - high
      - A reset released inside the start-up mask's recovery window pairs
@@ -78,8 +78,10 @@ last column, and its gap stands in ``signoff/pending``.
        at minimum delay.
      - RST_N is synchronised inside the detector on the falling reference
        edge, 2 ns from any rising edge it sees.
-     - Column bench from reset at every corner. The runs with RST_N
-       released at four phases and from the wrong pairing are not run yet.
+     - Column bench from reset at every corner. ``make review-release``
+       (design notes 6.3): released at phase 0 and at the wrong pairing at
+       typical, the loop ended at one period both times. The phases of 90,
+       180 and 270 degrees and the wrong pairing at slow_cold are not run.
    * - DR8
      - high
      - At ff, 1.7 V and 85 C the minimum-bias line may stay below one
@@ -95,7 +97,9 @@ last column, and its gap stands in ``signoff/pending``.
      - The loop gain is set against the measured rail time constant so the
        loop stays overdamped.
      - Column bench prints ``overshoot_pct`` and ``lock_ns`` at every
-       corner. The VCTRL step after lock is not run yet.
+       corner. ``make review-step`` (design notes 6.4): a 60 fC kick on
+       VCTRL at fast rang for more than 240 ns with 58 % overshoot, so the
+       loop is not overdamped there; slow_cold is not run.
    * - DR10
      - medium
      - The Schmitt output stays high for 3 ns, and a gate acting on the
@@ -149,8 +153,9 @@ the shortest run that shows it, where the part exists.
      - The gate stays open for one edge after each capture, with the line
        cleared, so the samplers idle with tap 0 low and a partly clocked
        sample is ignored.
-     - column_ctrl block bench (design notes). A bench aimed at the runt
-       window is not built yet.
+     - column_ctrl block bench (design notes). ``make review-events``
+       (design notes 6.5): seven STOPs across the gate's setup window in the
+       whole IP at typical gave seven correct words.
    * - SR2
      - high
      - A decode scored from tap 0 hides the drift of the STOP-to-tap-0
@@ -164,14 +169,17 @@ the shortest run that shows it, where the part exists.
        with tap 0 high and parity 1, so the old event is output again.
      - While RST_N is low, PAR is held at 0, the line is held in reset and
        the clock gate is open, so the samplers clear.
-     - column_ctrl block bench (design notes). A column bench with a reset
-       after an odd event count is not built yet.
+     - column_ctrl block bench (design notes). ``make review-events``
+       (design notes 6.5): after seven launches and a column reset, both
+       following events decoded correctly at typical.
    * - SR4
      - medium
      - The drawn block leaves out the bias mirror that the specification
        puts in the column's layout.
-     - The drawn array will hold the bias mirror with the line.
-     - Not built yet: no block is drawn in this stage.
+     - bias_gen is drawn by the line's script into the same GDS, as a cell
+       of its own beside tdc_line.
+     - ``signoff/tdc_line.toml``: DRC and LVS of tdc_line and bias_gen, in
+       CI.
 
 3 Findings of the review of the first transistor cut
 ----------------------------------------------------
@@ -253,7 +261,9 @@ README, each with the run that made it.
        1.9 % long against a converged step.
      - One run of the near-lock event window at a 5 ps step bounds the step
        error of each figure.
-     - Not run yet (listed in ``signoff/pending``).
+     - ``make step-error`` is built but not run (listed in
+       ``signoff/pending``). The line bench found a 5 ps step 24 ps
+       shorter in span at one VCTRL and 0.0005 LSB apart in DNL.
    * - CR7
      - high
      - The whole-IP transient costs 6.4 s of CPU a simulated ns, each
@@ -322,8 +332,10 @@ cases below.
        VCTRL towards VDD.
      - The loop has its own LOOP_RST_N. The event run holds it inactive and
        pulses only the column's RST_N.
-     - Column bench event run, every corner, in CI. The one recorded run of
-       reset, lock and events in one transient is not made yet.
+     - Column bench event run, every corner, in CI. ``make
+       reset-lock-events`` (design notes 6.6) ran reset, lock and 12 events
+       in one transient at typical: every STOP gave a word within 0.82 LSB,
+       but the loop was still ringing at the first STOP.
    * - AR3
      - high
      - A short lock run cannot measure a lock between its end and 1000 ns.

@@ -35,60 +35,74 @@ voltages (VBN, VBP) reach the column. No figure is trimmed or calibrated.
 
 ## 1 Results
 
-Every figure below is from the schematic (the line's drawing is not complete,
-so nothing is extracted yet), from the clean-clone run of `.ci/run` on commit
-335c516, which ran `signoff run -j 4` on `signoff/tdc_column.toml` (benches
+The figures below come from the clean-clone run of `.ci/run` on commit
+8c7051d, which ran `signoff run -j 4` on `signoff/tdc_column.toml` (benches
 `column`, `dnl` and `cp_buffer`, and the planted buffer fault) and on
-`signoff/tdc_line.toml`. Rows that are not met stand in `signoff/pending`
-with their reasons.
+`signoff/tdc_line.toml` (DRC, LVS and bench `line`). Both configurations
+take the column line and its bias mirror extracted from the drawn layout
+(capacitance only); every other block is the schematic. Rows that are not
+met stand in `signoff/pending` with their reasons.
 
 | Row | Limit | typical | slow | slow_cold | fast | Status |
 |---|---|---|---|---|---|---|
-| Whole column at typical, worst decode error (function_typical) | ≤ 1 LSB | 0.193 | | | | met |
-| Whole column, worst decode error | ≤ 1 LSB | 0.193 | 0.809 | 0.791 | 0.167 | met |
-| Whole column, events decoded of 32 | 32 | 32 | 32 | 32 | 32 | met |
-| Words with no STOP (project row) | 0 | 0 | 0 | 0 | 0 | met |
-| Column span, tap 0 to tap 32 | 3975 to 4025 ps | 4022.3 | 4027.9 | 4031.1 | 4026.4 | open |
-| DLL static phase error | ≤ 15 ps | 11.3 | 19.0 | 26.1 | 11.3 | open |
-| Lock from reset | ≤ 1000 ns | 205 | 277 | 241 | 213 | met |
-| Locked replica delay | 0.9 to 1.1 periods | 1.003 | 1.005 | 1.007 | 1.003 | met |
-| Power at 1 MS/s | ≤ 1.5 mW | 1.44 | | | | met |
-| DNL, 8 mismatch samples | ≤ 0.75 LSB | | 0.592 | | | met |
-| Missing codes, 8 mismatch samples | 0 | | 0 | | | met |
-| Buffer phase margin | ≥ 60 deg | 75.8 | 77.8 | 73.8 | 74.1 | met |
-| Drawn line DNL (tdc_line) | ≤ 0.75 LSB | | | | | not drawn |
+| Whole column at typical, worst decode error (function_typical) | ≤ 1 LSB | 1.194 | | | | open |
+| Whole column, worst decode error | ≤ 1 LSB | 1.194 | no lock | no lock | 1.167 | open |
+| Whole column, events decoded of 32 | 32 | 31 | no lock | no lock | 31 | open |
+| Words with no STOP (project row) | 0 | 0 | no lock | no lock | 0 | open |
+| Column span, tap 0 to tap 32 | 3975 to 4025 ps | 4033.3 | no lock | no lock | 4028.1 | open |
+| DLL static phase error | ≤ 15 ps | 5.3 | 392.5 | 345.8 | 2.6 | open |
+| Lock from reset | ≤ 1000 ns | 197 | no lock | no lock | 225 | open |
+| Locked replica delay | 0.9 to 1.1 periods | 1.001 | 1.098 | 1.087 | 1.001 | open |
+| Power at 1 MS/s | ≤ 1.5 mW | 1.94 | | | | open |
+| DNL, 8 mismatch samples | ≤ 0.75 LSB | | no value | | | open |
+| Missing codes, 8 mismatch samples | 0 | | no value | | | open |
+| Buffer phase margin | ≥ 60 deg | 75.8 | 77.8 | 73.8 | 74.1 | open |
+| Drawn line DNL (tdc_line) | ≤ 0.75 LSB | | no one-period bias | | | open |
 | Model span, controller bench and reset, flow | | | | | | not built |
 
-The lock run starts each corner from LOOP_RST_N with the column idle and
-lasts 420 ns after release. The loop starts at 0.64 (typical), 0.84 (slow),
-0.83 (slow_cold) and 0.50 (fast) periods and overshoots by 6.6, 0.1, 0.1 and
-25.4 %. The event run starts near lock with LOOP_RST_N inactive and the
-column's RST_N pulsed. The loop had been settled for 38 to 71 ns at the first
-STOP, and the replica's error moved by -0.2 to 1.1 ps while the events ran
-(one every other cycle). The power at typical splits into the loop (replica
-line with its pre-delay, detector, pump, buffer, bias) 1.29 mW, the clock
-driver and counter 0.13 mW, the column 0.014 mW and the front end 0.1 uW.
-Other figures of the same run at typical: sampler decision offset for a
-rising D 42.3 ps, front-end delay 133 ps, VCTRL at lock 0.874 V.
+At slow and slow_cold the drawn line spans 4.31 and 4.28 ns even at
+VCTRL = VDD, so the column bench finds no control voltage for one period
+and stops after its delay sweep, and the loop settles with the replica at
+1.10 and 1.09 periods (392 and 346 ps of phase error, at VCTRL 1.58 and
+1.59 V). The cell's wiring, about 14 fF a cell against the 2 fF that the
+schematic estimated, makes the drawn line 38 to 54 % slower than its
+schematic (design notes 3.13). The cell has to be resized for its drawn
+loads, and its energy with it: the same wiring takes the power at typical
+to 1.94 mW, of which the loop (with the replica line running every period)
+is 1.78 mW.
 
-The span and phase-error rows are open. The static error is about 8 to
-18 ps more than the detector and pump give alone, because VCTRL spikes
-across the zero resistor with only wire capacitance on it. A loop run with
-about 100 fF on VCTRL brought slow_cold to 14.2 ps and slow to 9.3 ps, and
-is the next change. The column also runs about 10 ps longer than the
-replica, most likely because its sampler clocks are high during part of a
-conversion that follows an event two cycles earlier (not yet shown by a run
-of its own).
+At typical and fast the drawn line converts correctly against its own tap 0
+(0.033 and 0.036 LSB), and the loop locks in 197 and 225 ns with 5.3 and
+2.6 ps of static error (overshoot 1.1 and 18.9 %). Every word is one code
+below its ideal against the STOP pin, because the latency constant of
+1.005 ns was set on the schematic line; the 125 ps shift is not located
+yet. The column's span is 4023 and 4026 ps on average over the events that
+reach tap 32, and 4033 and 4028 ps at worst.
 
-The DNL row's worst sample (0.592 LSB, sample 5 of 8 at slow) is its
-counter-boundary bin. The replica's settled phase error in the eight samples
-ran from -51 to +56 ps, which the detector and pump's offset over mismatch
-explains (design notes 6.2), and which passes into that bin.
+The earlier clean-clone run on commit 335c516 took the schematic line with
+wire estimates. It met every row at every corner except the span (4022 to
+4031 ps) and the static phase error (11.3 to 26.1 ps), with decode errors of
+0.19 to 0.81 LSB, lock in 205 to 277 ns, 1.44 mW at typical and a DNL of
+0.592 LSB at slow. The 100 fF MIM on VCTRL since then brought the loop
+bench's static error to 7.5, 9.3, 14.2 and -3.2 ps (typical, slow,
+slow_cold, fast, schematic line with wire estimates).
 
-That CI run took 4976 s (83 minutes) on this machine's 8 cores, with at most
-eight ngspice at once, against a 70-minute aim. The column benches ran 48 to
-58 minutes each (fast the longest), their lock and event runs in parallel,
-and the eight DNL samples followed in two rounds of four.
+Because pfd, charge_pump, cp_buffer, spad_frontend, counter and
+column_ctrl are not drawn yet, signoff measures no row of
+`signoff/tdc_column.toml` on the drawn design; it judges each row on the
+drawn line with the schematic blocks as a separate item, and the table
+gives those figures. The buffer's margins are met there but the row is
+open for the same reason. The DNL bench at slow printed no tap times for
+taps 16 to 32 in its first sample, so it has no value there.
+
+The CI run took about 75 minutes for the four column benches on the
+extracted line (against 48 to 58 on the schematic line) and about 25
+minutes for each DNL sample, four at a time, and it had not finished its
+last configuration when this was written (about 150 minutes in), against
+the 70-minute aim. `signoff/tdc_line.toml` was run on its own on commit
+59692ff from a clean clone: DRC and LVS of tdc_line, bias_gen and
+starved_cell pass, and bench `line` finds no one-period bias at slow in any
+of its 8 samples (SIGNOFF OPEN).
 
 ## 2 Operation
 
@@ -121,8 +135,9 @@ pulls the loop capacitor to VDD (minimum delay). Its release is synchronised
 on the falling reference edge, and the detector then drops its first
 reference edge, so the loop can only climb to one period. A current-steering
 pump whose switch pairs make before they break charges a 0.5 pF MIM
-capacitor through a 50 kOhm zero resistor, with a unity-gain buffer holding
-the dump node at VCTRL.
+capacitor through a 50 kOhm zero resistor, with a 100 fF MIM from VCTRL to
+VSS against the pulse spikes and a unity-gain buffer holding the dump node
+at VCTRL.
 
 ### 2.1 Pins
 
@@ -192,7 +207,14 @@ doc/img` also redraws the pictures in `doc/img/`.
 Block benches run outside CI: `make block BENCH=name` runs one at the four
 locked and four crossed corners, `make crossed` runs each block's shortest
 bench at the crossed corners, and `make segment` the 30-sample mismatch of a
-four-cell segment.
+four-cell segment. The review runs of `benches/review.py` have their own
+targets: `make review-release` (loop from reset at four release phases and
+the wrong pairing), `make review-step` (a kick on VCTRL after lock), `make
+review-events` (STOPs at the clock gate's setup window, a column reset after
+an odd launch count, STOPs as ready returns), `make step-error` (the event
+window at a 5 ps and a 20 ps step) and `make reset-lock-events` (reset, lock
+and events in one transient). They run on the schematic line unless
+`REVIEW_NETLIST=` is given, and keep what they print in `build/review/`.
 
 `bash .ci/run` is what CI runs: it installs the Python packages, builds the
 netlists from the xschem schematics and the layout, runs the tests, runs
@@ -214,7 +236,7 @@ all that failed stands in `signoff/pending`, with its reason.
 |---|---|
 | `xschem/` | leaf schematics: starved_cell, bias_gen, pfd, charge_pump, cp_buffer, spad_frontend |
 | `spice/` | hand-written SPICE: tdc_line, counter, column_ctrl, and the levels tdc_loop, tdc_column, tdc_top |
-| `benches/` | sign-off benches: `column.py` (whole IP), `dnl.sp` with `dnl_post.py`, `cp_buffer.sp`, `line.py` (the line and its bias mirror alone, for `signoff/tdc_line.toml`); block benches in `blocks.toml` (`pump.sp`, `bias.sp`, `loop.py`, `ctrl.py`, `segment.sp`, `frontend.sp`); the bench SPAD model |
+| `benches/` | sign-off benches: `column.py` (whole IP), `dnl.sp` with `dnl_post.py`, `cp_buffer.sp`, `line.py` (the line and its bias mirror alone, for `signoff/tdc_line.toml`); block benches in `blocks.toml` (`pump.sp`, `bias.sp`, `loop.py`, `ctrl.py`, `segment.sp`, `frontend.sp`) and the review runs (`review.py`); the bench SPAD model |
 | `tdc/` | measurement code: crossings, span, DNL, INL, lock settling, phase error, power (`measure.py`); conversion rule, event selection and scoring (`decode.py`); raw-file reader |
 | `tests/` | pytest cases of the measurement code; `tests/faults/` holds the planted faults |
 | `signoff/` | sign-off configuration, locked limits, pending list |
