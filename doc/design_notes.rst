@@ -279,8 +279,10 @@ wire), at the four corners and at ff, 1.7 V, 85 C.
    over the same run, through the shared bias rails. The head of the
    column's line starts on rails that its own pre-delay has just kicked,
    while the replica's rails see a rising and a falling wave every period.
-   The excess is left as it is, and the row is met through the smaller
-   static error of note 3.11.
+   The excess is left as it is. With the drawn line the CI run read 4033
+   and 4028 ps at worst (typical, fast) and 4023 and 4026 ps on average,
+   with 5.3 and 2.6 ps of static error, so the head of the drawn line adds
+   more; it is measured again after the cell resize of note 3.13.
 
 3.13 Drawn line slower than its schematic
    Extracted (capacitance only), the drawn line runs 38 to 54 % slower than
