@@ -96,9 +96,10 @@ The CI run spent 7826 s (130 minutes) on `signoff/tdc_column.toml`: about
 75 minutes for the four column benches on the extracted line (against 48 to
 58 on the schematic line) and about 25 minutes for each DNL sample, four at
 a time. It ended that configuration with SIGNOFF FAIL because the row
-function_typical was not yet in `signoff/pending` (it is now), and it had
-not finished `signoff/tdc_line.toml` when this was written, against the
-70-minute aim. The planted buffer fault was caught. `signoff/tdc_line.toml` was run on its own on commit
+function_typical was not yet in `signoff/pending` (it is now). The whole
+run took 8228 s (137 minutes) against the 70-minute aim, and
+`signoff/tdc_line.toml` ended SIGNOFF FAIL there because starved_cell still
+had an empty layout key on that commit (it has its layout now). The planted buffer fault was caught. `signoff/tdc_line.toml` was run on its own on commit
 59692ff from a clean clone: DRC and LVS of tdc_line, bias_gen and
 starved_cell pass, and bench `line` finds no one-period bias at slow in any
 of its 8 samples (SIGNOFF OPEN).
