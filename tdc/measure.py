@@ -230,14 +230,20 @@ def cycle_errors(ref_times, fb_times, period, shortest=0.3, longest=1.3):
     return np.asarray(starts), np.asarray(errors)
 
 
-def lock_time(starts, errors, band, after=0.0):
-    """Time from 'after' to the launch after which every error stays inside band."""
+def _loop_cycles(starts, errors):
+    """Launch times and phase errors as float arrays, checked for size and numbers."""
     starts = np.asarray(starts, dtype=float)
     errors = np.asarray(errors, dtype=float)
     if starts.size == 0 or starts.shape != errors.shape:
         raise MeasureError("no loop cycles to judge")
     if not (np.all(np.isfinite(starts)) and np.all(np.isfinite(errors))):
         raise MeasureError("a loop cycle's time or error is not a number")
+    return starts, errors
+
+
+def lock_time(starts, errors, band, after=0.0):
+    """Time from 'after' to the launch after which every error stays inside band."""
+    starts, errors = _loop_cycles(starts, errors)
     if not band > 0:
         raise MeasureError("the lock band must be positive")
     outside = np.nonzero(np.abs(errors) > band)[0]
@@ -298,12 +304,7 @@ def step_recovery(starts, errors, first, band, before):
     the last four cycles are not all inside it), and the largest swing to
     the other side as a share of the peak.
     """
-    starts = np.asarray(starts, dtype=float)
-    errors = np.asarray(errors, dtype=float)
-    if starts.size == 0 or starts.shape != errors.shape:
-        raise MeasureError("no loop cycles to judge")
-    if not (np.all(np.isfinite(starts)) and np.all(np.isfinite(errors))):
-        raise MeasureError("a loop cycle's time or error is not a number")
+    starts, errors = _loop_cycles(starts, errors)
     if not (band > 0 and before > 0):
         raise MeasureError("the band and the settling window must be positive")
     quiet = (starts >= first - before) & (starts < first)

@@ -230,7 +230,7 @@ def test_decision_lead_is_midway_at_the_flip_in_any_order():
     taken = [False, False, True, True]
     assert measure.decision_lead(leads, np.array(taken)) == pytest.approx(40.0)
     assert measure.decision_lead(leads[::-1], np.array(taken[::-1])) == pytest.approx(40.0)
-    # a flip one step later moves the lead by one step, not two
+    # a flip one step later moves the decision time by one step, not two
     assert measure.decision_lead(leads, np.array([False, False, False, True])) == pytest.approx(60.0)
 
 

@@ -163,7 +163,7 @@ The pins of `tdc_top`, the loop with one column, are listed below.
 With CLK running, LOOP_RST_N is held low for at least 8 ns, which brings the
 replica to its minimum delay (0.50 to 0.84 periods over the corners). After
 its release the loop settles within ±0.1 LSB of its final phase error in
-205 to 277 ns at the four corners (lock runs of the CI run, schematic). RST_N clears
+205 to 277 ns at the four corners (lock runs of the clean-clone CI run on commit 335c516, schematic line with wire estimates; 197 and 225 ns at typical and fast on the drawn line in the run on 8c7051d, extracted). RST_N clears
 the launch and ready state, holds the parity at 0 and the line in reset, and
 keeps the clock gate open, so the samplers clear. Conversions are valid once
 the loop has settled. RST_N can be pulsed at any time without moving the
