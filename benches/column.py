@@ -13,7 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from tdc import decode, measure, raw  # noqa: E402
+from tdc import decode, measure, netlist, raw  # noqa: E402
 from tdc.measure import MeasureError  # noqa: E402
 
 # -----------------------------------------------------------------------------
@@ -33,12 +33,13 @@ LOCK_BAND = 0.1 * LSB
 FIRST_EVENT_CYCLE = 20      # 80 ns into the event run
 EVENTS = 32
 PAIR_CODES = (28, 4)        # back to back on consecutive edges, 7 ns apart
-IDLE_CYCLES = 15
+IDLE_CYCLES = 10          # after the pair: six quiet cycles for the idle power
 EVENT_RATE = 1e6
 
 # Conversion latency: STOP pin to the equivalent clock-pin instant, one
-# constant for every corner (column_ctrl block bench at eight corners).
-LATENCY = 1.005e-9
+# constant for every corner (bench ctrl on the drawn line: 871 to 951 ps
+# over the four locked corners).
+LATENCY = 0.911e-9
 
 SOURCE_OHMS = 50            # clock and reset sources
 VBD = 10.0                  # SPAD breakdown in the bench model
@@ -82,12 +83,34 @@ def event_run_end():
 # -----------------------------------------------------------------------------
 # Decks
 # -----------------------------------------------------------------------------
-def includes():
+def includes(hierarchy=HIERARCHY):
     if not HEADER or not NETLIST:
         raise MeasureError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's models and cells")
     lines = [f'.include "{HEADER}"', f'.include "{NETLIST}"']
-    lines += [f'.include "{path}"' for path in HIERARCHY + [SPAD_MODEL]]
+    lines += [f'.include "{path}"' for path in list(hierarchy) + [SPAD_MODEL]]
     return lines
+
+
+def idle_column():
+    """The column as the loop sees it while no STOP comes.
+
+    Its line is then static, so only what the line hangs on VBN and VBP loads
+    the loop: the starving devices with heads at VDD and feet at ground (or
+    whole cells with their inputs low, in the schematic line), the decoupling
+    and the rail wiring. The front end and control block stay as they are.
+    Leaving the idle samplers and cells out roughly halves the lock run.
+    """
+    text = Path(NETLIST).read_text(errors="replace")
+    idle = {"head": "VDD", "foot": "VSS", r"^(tap\d+|pre\d+|tail|reset)$": "VSS"}
+    rails = netlist.rail_load(text, "tdc_line", ("VBN", "VBP"), idle, "column_rails")
+    ports, _ = netlist.subcircuit((ROOT / "spice" / "tdc_column.spice").read_text(), "tdc_column")
+    return [rails,
+            "* idle column: front end, control and the line's rail load",
+            f".subckt tdc_column {' '.join(ports)}",
+            "xfront ANODE stop VDD_FE VSS spad_frontend",
+            "xctrl stop CK RST_N VSS launch gclk reset par VDD_COL VSS column_ctrl",
+            "xrails VBN VBP VDD_COL VSS column_rails",
+            ".ends tdc_column", ""]
 
 
 def pwl(points):
@@ -105,12 +128,14 @@ TAP_PORTS = " ".join(f"tap_q{index}" for index in range(33))
 CNT_Q_PORTS = " ".join(f"cnt_q{index}" for index in range(8))
 
 
-def top_deck(title, photons, loop_reset, column_reset, end, saves, initial=()):
-    """The whole IP with the bench's SPAD behind the front end."""
+def top_deck(title, photons, loop_reset, column_reset, end, saves, initial=(), column=None):
+    """The whole IP with the bench's SPAD behind the front end, or with 'column' for its column."""
     clock = f"pulse(0 {VDD} {CLOCK_START} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})"
+    hierarchy = HIERARCHY if column is None else [path for path in HIERARCHY if path.name != "tdc_column.spice"]
     return "\n".join([
         f"* column bench: {title}",
-        *includes(),
+        *includes(hierarchy),
+        *(column or []),
         "",
         "* supplies, one a share",
         "vloop vdd_loop 0 {vdd}",
@@ -156,7 +181,7 @@ LOOP_SAVES = ["v(clk)", f"v({LOOP}.mon_in)", f"v({LOOP}.mon_out)", f"v({LOOP}.vc
 def lock_deck():
     """From LOOP_RST_N with no STOP, until settled and 100 ns more."""
     reset = [(0.0, 0.0), (RELEASE, 0.0), (RELEASE + EDGE, VDD)]
-    return top_deck("lock run from reset", [], reset, reset, RELEASE + LOCK_RUN, LOOP_SAVES)
+    return top_deck("lock run from reset", [], reset, reset, RELEASE + LOCK_RUN, LOOP_SAVES, column=idle_column())
 
 
 def event_deck(photons, vctrl):
@@ -176,7 +201,7 @@ def event_deck(photons, vctrl):
     return top_deck("event run near lock", photons, high, column_reset, event_run_end(), saves, initial)
 
 
-def delay_deck():
+def delay_deck(sweep, name):
     """Replica line delay, tap 0 to tap 32, against VCTRL through bias_gen."""
     lines = ["* column bench: line delay against VCTRL", *includes(), "",
              "vdd vdd 0 {vdd}", "vctrl vctrl 0 1.0", "xbias vctrl vbn vbp vdd 0 bias_gen",
@@ -184,9 +209,9 @@ def delay_deck():
              "xline ck 0 0 " + " ".join(f"q{index}" for index in range(33)) + " mon_in mon_out"
              + " 0" * 8 + " " + " ".join(f"c{index}" for index in range(8)) + " 0 par vbn vbp vdd 0 tdc_line",
              "", ".option klu bypass=1", ".control", "set num_threads=1"]
-    for index, vctrl in enumerate(SWEEP_VCTRL):
-        lines += [f"alter vctrl dc={vctrl}", f"tran {STEP:.3e} {DELAY_RUN:.3e}",
-                  f"write delay{index}.raw v(xline.tap0) v(xline.tap32)"]
+    for index, vctrl in enumerate(sweep):
+        lines += [f"alter vctrl dc={vctrl:.5f}", f"tran {STEP:.3e} {DELAY_RUN:.3e}",
+                  f"write {name}{index}.raw v(xline.tap0) v(xline.tap32)"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -260,11 +285,11 @@ def simulate(name, text):
 # -----------------------------------------------------------------------------
 # Characterisation
 # -----------------------------------------------------------------------------
-def line_delays():
-    """VCTRL and line delay of each point of the sweep; NaN where tap 32 never rose."""
+def line_delays(sweep, name):
+    """VCTRL and line delay of each point of a sweep; NaN where tap 32 never rose."""
     points = []
-    for index, vctrl in enumerate(SWEEP_VCTRL):
-        vectors = raw.read(FOLDER / f"delay{index}.raw")
+    for index, vctrl in enumerate(sweep):
+        vectors = raw.read(FOLDER / f"{name}{index}.raw")
         start = rising(vectors, "v(xline.tap0)")
         end = rising(vectors, "v(xline.tap32)")
         if start.size != 1:
@@ -370,7 +395,7 @@ def activity_figures(vectors, first_stop):
     starts, errors = loop_cycles(vectors, RELEASE)
     before = (starts > first_stop - 10 * PERIOD) & (starts < first_stop - PERIOD)
     during = (starts > clock_edge(spaced[0])) & (starts < clock_edge(spaced[-1]))
-    after = starts > clock_edge(pair[-1] + IDLE_CYCLES - 8)
+    after = starts > clock_edge(pair[-1] + 2)
     if min(np.count_nonzero(before), np.count_nonzero(during), np.count_nonzero(after)) < 4:
         raise MeasureError("too few loop cycles before, during or after the events")
     quiet = np.mean(errors[before])
@@ -474,8 +499,8 @@ def power_figures(vectors):
 
 def characterise():
     """Near-lock VCTRL, front-end delay and sampler offset."""
-    finish(start("delay", delay_deck()))
-    points = line_delays()
+    finish(start("delay", delay_deck(SWEEP_VCTRL, "delay")))
+    points = line_delays(SWEEP_VCTRL, "delay")
     for vctrl, delay in points[np.isfinite(points[:, 1])]:
         print(f"line_delay_ps_at_{vctrl * 1000:.0f}mv = {delay * 1e12:.1f}")
     print(f"line_delay_points_beyond_run = {np.count_nonzero(~np.isfinite(points[:, 1]))}")

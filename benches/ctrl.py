@@ -34,11 +34,15 @@ STEP = 5e-12
 CLOCK_START = 0.2e-9
 CAPTURE_CYCLE = 1           # the event is captured at this rising clock edge
 STOP_LEAD = 2.0e-9          # STOP ahead of the capture edge, about 8 taps deep
-END = CLOCK_START + CAPTURE_CYCLE * PERIOD + 2.7e-9
+# The drawn line at slow_cold starts RESET 1.9 ns after the capture edge, so
+# the run holds 4 ns after it for the pulse, the clear and ready.
+END = CLOCK_START + CAPTURE_CYCLE * PERIOD + 4.0e-9
 ROUTE_OHMS = 130            # loop-to-column routes, as in the top level
 ROUTE_CAP = 30e-15
 
-COARSE_VCTRL = [0.65, 0.8, 0.95, 1.1, 1.3, 1.6]
+# The drawn line at fast crosses one period between 0.65 V, where the span
+# outruns the search run, and 0.8 V, so the sweep is dense there.
+COARSE_VCTRL = [0.65, 0.7, 0.75, 0.8, 0.95, 1.1, 1.3, 1.6]
 COARSE_STEP = 20e-12
 SEARCH_LAUNCH = 0.2e-9
 SEARCH_END = 7.5e-9

@@ -11,7 +11,8 @@
 .include models/spad.spice
 
 .param period=4n edge=100p
-.param vctrl_start=1.05
+* near the drawn line's one-period bias at slow (0.994 V, bench ctrl)
+.param vctrl_start=0.99
 .param tstop='30*period + 1.3n'
 
 * supplies
@@ -56,7 +57,7 @@ xcol anode 0 vdd vbn vbp 0 0 0 0 0 0 0 0
 + cq17 cq18 cq19 cq20 cq21 cq22 cq23 cq24 cq25 cq26 cq27 cq28 cq29 cq30 cq31 cq32
 + cc0 cc1 cc2 cc3 cc4 cc5 cc6 cc7 cpar vdd vdd 0 tdc_column
 
-.option klu
+.option klu bypass=1
 .tran 20p {tstop + 6n}
 .save v(xcol.xline.tap*) v(mon_in) v(mon_out) v(vctrl)
 
@@ -96,6 +97,22 @@ xcol anode 0 vdd vbn vbp 0 0 0 0 0 0 0 0
 .meas tran tap_t30 when v(xcol.xline.tap30)='vdd/2' rise=1 from='tstop'
 .meas tran tap_t31 when v(xcol.xline.tap31)='vdd/2' rise=1 from='tstop'
 .meas tran tap_t32 when v(xcol.xline.tap32)='vdd/2' rise=1 from='tstop'
+* settling of the loop, every four periods
+.meas tran ref_8 when v(mon_in)='vdd/2' rise=1 from='8*period+2n'
+.meas tran fb_8 when v(mon_out)='vdd/2' rise=1 from='8*period+2n-period/2'
+.meas tran phase_error_ps_at_8 param='(fb_8-ref_8)*1e12'
+.meas tran ref_12 when v(mon_in)='vdd/2' rise=1 from='12*period+2n'
+.meas tran fb_12 when v(mon_out)='vdd/2' rise=1 from='12*period+2n-period/2'
+.meas tran phase_error_ps_at_12 param='(fb_12-ref_12)*1e12'
+.meas tran ref_16 when v(mon_in)='vdd/2' rise=1 from='16*period+2n'
+.meas tran fb_16 when v(mon_out)='vdd/2' rise=1 from='16*period+2n-period/2'
+.meas tran phase_error_ps_at_16 param='(fb_16-ref_16)*1e12'
+.meas tran ref_20 when v(mon_in)='vdd/2' rise=1 from='20*period+2n'
+.meas tran fb_20 when v(mon_out)='vdd/2' rise=1 from='20*period+2n-period/2'
+.meas tran phase_error_ps_at_20 param='(fb_20-ref_20)*1e12'
+.meas tran ref_24 when v(mon_in)='vdd/2' rise=1 from='24*period+2n'
+.meas tran fb_24 when v(mon_out)='vdd/2' rise=1 from='24*period+2n-period/2'
+.meas tran phase_error_ps_at_24 param='(fb_24-ref_24)*1e12'
 .meas tran ref_t when v(mon_in)='vdd/2' rise=1 from='28*period+2n'
 .meas tran fb_t when v(mon_out)='vdd/2' rise=1 from='28*period+2n-period/2'
 .meas tran settled_phase_error_ps param='(fb_t-ref_t)*1e12'

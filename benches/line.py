@@ -44,6 +44,14 @@ SWEEP_VCTRL = (0.6, 0.8, 1.0, 1.25)   # and VDD, the line's fastest
 SPAN_TOLERANCE = 1e-12      # 0.008 LSB in the counter-boundary bin
 MAX_STEPS = 6
 
+# A fast line can cross one period between two sweep points, or below the
+# lowest, while a point below the crossing is too slow for the sweep run. The
+# search then runs one point at a time, halving the gap to a lost point or
+# stepping down, until a span is longer than one period.
+LOWEST_VCTRL = 0.4
+DOWN_STEP = 0.1
+MAX_DOWN_STEPS = 4
+
 # -----------------------------------------------------------------------------
 # Tap probes
 # -----------------------------------------------------------------------------
@@ -184,21 +192,50 @@ def next_control(points, target):
     return measure.control_for_delay([below[0], above[0]], [below[1], above[1]], target)
 
 
-def search(sweep_spans, step_span, sweep, target=PERIOD, tolerance=SPAN_TOLERANCE, steps=MAX_STEPS):
+def slower_point(points, lowest=LOWEST_VCTRL, step=DOWN_STEP):
+    """VCTRL to run next when no span is longer than one period, or None.
+
+    Halves the gap between the slowest point with a span and the nearest
+    point below it that gave none; with no such point, steps down, but never
+    below 'lowest'.
+    """
+    slowest = min(vctrl for vctrl, span in points if np.isfinite(span))
+    lost = [vctrl for vctrl, span in points if not np.isfinite(span) and vctrl < slowest]
+    if lost:
+        return (max(lost) + slowest) / 2
+    if slowest - step < lowest - 1e-9:
+        return None
+    return slowest - step
+
+
+def search(sweep_spans, step_span, sweep, target=PERIOD, tolerance=SPAN_TOLERANCE, steps=MAX_STEPS,
+           down_steps=MAX_DOWN_STEPS):
     """VCTRL at which the span meets target: a sweep, then bracketing steps.
 
     sweep_spans(points) gives one rough span a point (NaN for a line too slow
     for the run); step_span(vctrl) gives the judged span. Returns the VCTRL,
-    its span, the steps taken and every point run, the sweep first.
+    its span, the steps taken and every point run: the sweep, any points
+    below it, then the steps.
     """
     points = list(zip(sweep, sweep_spans(sweep)))
-    known = [(vctrl, span) for vctrl, span in points if np.isfinite(span)]
+    known = sorted((vctrl, span) for vctrl, span in points if np.isfinite(span))
     if len(known) < 2:
         raise MeasureError("fewer than two sweep points gave a span")
-    fastest, slowest = max(known), min(known)
+    fastest = known[-1]
     if fastest[1] > target:
         raise MeasureError(f"the line is slower than {target * 1e9:.3f} ns even at VCTRL {fastest[0]:.3f} V "
                            f"(span {fastest[1] * 1e9:.4f} ns)")
+
+    for _ in range(down_steps):
+        if known[0][1] > target:
+            break
+        vctrl = slower_point(points)
+        if vctrl is None:
+            break
+        points += list(zip([vctrl], sweep_spans([vctrl])))
+        known = sorted((vctrl, span) for vctrl, span in points if np.isfinite(span))
+
+    slowest = known[0]
     if slowest[1] < target:
         raise MeasureError(f"the line is faster than {target * 1e9:.3f} ns even at VCTRL {slowest[0]:.3f} V "
                            f"(span {slowest[1] * 1e9:.4f} ns)")
@@ -224,7 +261,9 @@ def main():
     final = {}
 
     def sweep_spans(points):
-        return [sweep_span(vectors, level) for vectors in simulate("sweep", points, SWEEP_END)]
+        final["sweeps"] = final.get("sweeps", 0) + 1
+        name = "sweep" if final["sweeps"] == 1 else f"down{final['sweeps'] - 1}"
+        return [sweep_span(vectors, level) for vectors in simulate(name, points, SWEEP_END)]
 
     def step_span(vctrl):
         final["steps"] = final.get("steps", 0) + 1
@@ -233,9 +272,10 @@ def main():
 
     sweep = SWEEP_VCTRL + (VDD,)
     vctrl, span, steps, points = search(sweep_spans, step_span, sweep)
-    for point, width in points[:len(sweep)]:
+    for point, width in sorted(points[:len(points) - steps]):
         if np.isfinite(width):
             print(f"sweep_span_ps_at_{point * 1000:.0f}mv = {width * 1e12:.1f}")
+    print(f"down_steps = {len(points) - steps - len(sweep)}")
 
     taps = tap_times(final["vectors"], level, JUDGED)
     previous = tap_times(final["vectors"], level, JUDGED - 1)

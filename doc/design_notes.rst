@@ -170,6 +170,29 @@ crossed corners with ``make block BENCH=name`` (``pump``, ``bias``, ``loop``,
    size, and bench ``ctrl`` shows the 32 tap intervals within 0.15 to
    0.40 ps of each other.
 
+2.11 Reset lost against the widened header
+   With the cell widened for its drawn loads (note 3.13) and the reset
+   device left at 0.6 um, bench ``ctrl`` on the drawn line showed RESET
+   ending 76 ps (typical) and 22 ps (slow) before the line had cleared, so
+   the line cleared by ripple from the falling launch and the column was
+   ready again with taps still high. The reset device is 1.1 um now, 1.8
+   times as wide as before, like the header. A scratch run at typical with
+   it cleared every tap together 432 ps before RESET ended, for about 1 %
+   more tap delay. Bench ``ctrl`` with the new device on the drawn line
+   gives a clearing margin of 427 ps (typical), 324 ps (slow), 509 ps
+   (slow_cold) and 331 ps (fast).
+
+2.12 Latency on the drawn line
+   The conversion latency fell from 1001 ps on the schematic line to 918 ps
+   at typical on the drawn one, because the spine buffer drives the drawn
+   spine's wiring (288 ps against 163 ps) and the spine is not on the
+   locked bias. The first extracted CI run kept the schematic's constant of
+   1.005 ns, so every word came out one code low against the STOP pin.
+   With the wider reset device the latency is 916 ps (typical), 898 ps
+   (slow), 871 ps (slow_cold) and 951 ps (fast), so the constant is
+   0.911 ns now and every corner lies within 40 ps of it, at the edge of
+   the target. Tracking the spine buffer would narrow the spread.
+
 3 Delay cell and bias generator
 -------------------------------
 
@@ -314,6 +337,20 @@ wire), at the four corners and at ff, 1.7 V, 85 C.
    stages in the pre-delay, less wiring a tap, or a replica that does not
    run every period.
 
+   Attempt 2, now in the design: the cell of attempt 1 with its reset
+   device widened too (note 2.11), so that the loop can lock at slow and
+   slow_cold at all, and the line's energy left to a later step. Bench
+   ``line`` on the drawn line (nominal runs) finds one period at 0.834 V
+   (typical), 0.985 V (slow), 1.010 V (slow_cold), 0.770 V (fast) and
+   0.750 V (fast, 1.7 V, 85 C), with a DNL of 0.008 LSB or less and tap
+   intervals of 124.4 to 126.0 ps. A further 1.25 times the widths would
+   bring the delay at VCTRL = VDD to the 3.2 ns budget at slow, for about
+   25 % more line current (an estimate from the two cells, not drawn).
+   A scratch run of the column bench's lock run at slow on this line (reset
+   device still at 0.6 um) ended after 420 ns with the replica at 1.018
+   periods, VCTRL at 0.933 V and 72.7 ps of phase error, still converging:
+   the loop now locks at slow, but more slowly than the 300 ns target.
+
 4 Tools
 -------
 
@@ -344,6 +381,39 @@ wire), at the four corners and at ff, 1.7 V, 85 C.
    feedback edge with the nearest reference edge took the wrong launch and
    read 101 % overshoot and a 1.5-period start. Each launch now takes the
    first feedback edge more than 0.3 periods after it.
+
+4.6 Line bench search short of one period at fast
+   With the resized cell, bench ``line`` found no bias at fast: at 0.6 V the
+   first launch had not reached tap 32 by the end of the sweep run, and
+   0.8 V already gave 3.59 ns. When no sweep point is slower than one
+   period, the search now runs single points, halving the gap to the point
+   that gave no span or stepping down 0.1 V, to no lower than 0.4 V. Bench
+   ``ctrl`` had the same gap at fast and has points at 0.7 and 0.75 V now,
+   and its run goes on 4 ns past the capture edge, because RESET starts
+   1.9 ns after it at slow_cold on the drawn line.
+
+4.7 CI over its time limit
+   The clean-clone run on commit 8c7051d took 8228 s, over CI's 7200 s. A
+   30 ns slice of the whole IP at typical took 288 s with bypass, 345 s
+   without, and 158 s with the column's line left out: the idle extracted
+   column line costs about as much as the running replica, because ngspice
+   loads every device at every step, and each extracted line holds 1.2 GB
+   (about 0.55 MB a transistor, the kit's binned models copied for every
+   instance), so a whole-IP run holds 2.8 GB and no more than eight fit.
+
+   The lock run has no STOP, so it now loads the loop with what the idle
+   column hangs on VBN and VBP: every element of the extracted line on
+   either rail, read from the netlist at run time, with the cells' heads at
+   VDD, their feet at ground and equal devices merged, and the front end
+   and control block as they are. The same slice took 185 s and 1.7 GB. At
+   typical on the first drawn cell it gave VCTRL within 1.7 mV of the
+   whole-IP run, the static error within 0.13 ps and the same locked delay,
+   but a lock time of 237 against 197 ns, because the error's slow tail
+   enters the 0.1 LSB band later. The dnl deck has bypass now (a nominal
+   run at slow took 19 minutes), and CI runs the eight dnl samples first,
+   seven at a time, then the four column benches, with the drawn line's
+   configuration beside them one job at a time, so that memory stays under
+   21 GB.
 5 Crossed corners
 -----------------
 

@@ -72,7 +72,7 @@ MIM_PITCH    = 0.40
 # -----------------------------------------------------------------------------
 # Starved cell floorplan (um)
 # -----------------------------------------------------------------------------
-CELL_HEIGHT  = 9.45
+CELL_HEIGHT  = 11.45
 CELL_WIDTH   = 12.68
 RAIL         = 0.48
 
@@ -86,7 +86,7 @@ PMOS_BOTTOM  = 5.92
 NWELL_BOTTOM = 5.30
 NSDM_TOP     = 3.95
 PSDM_BOTTOM  = 5.60
-PSDM_TOP     = 8.82
+PSDM_TOP     = 10.82
 SUB_IMPLANT  = 0.555
 
 FOOT_ROW     = {"FOOT1": 2.60, "FOOT2": 2.90}
@@ -96,15 +96,15 @@ HEAD_ROW     = 7.20
 # ends, and the switches and the reset device have one finger each.
 DEVICES = {
     #       kind   lvt    W      L     fingers  left
-    "M1": ("p",  True,  11.0,  0.44, 4,       0.30),
-    "M2": ("p",  False, 2.4,   0.15, 1,       3.91),
-    "M6": ("p",  False, 2.4,   0.15, 1,       5.06),
-    "M5": ("p",  True,  18.2,  0.44, 8,       6.16),
-    "M4": ("n",  False, 5.9,   0.42, 2,       1.82),
-    "M3": ("n",  True,  1.6,   0.15, 1,       3.91),
-    "M7": ("n",  True,  1.2,   0.15, 1,       5.06),
-    "M9": ("n",  False, 0.6,   0.15, 1,       6.16),
-    "M8": ("n",  False, 10.1,  0.42, 4,       7.26),
+    "M1": ("p",  True,  19.0,  0.44, 4,       0.30),
+    "M2": ("p",  False, 4.4,   0.15, 1,       3.91),
+    "M6": ("p",  False, 4.4,   0.15, 1,       5.06),
+    "M5": ("p",  True,  32.8,  0.44, 8,       6.16),
+    "M4": ("n",  False, 10.2,  0.42, 4,       0.38),
+    "M3": ("n",  True,  2.95,  0.15, 1,       3.91),
+    "M7": ("n",  True,  2.2,   0.15, 1,       5.06),
+    "M9": ("n",  False, 1.1,   0.15, 1,       6.16),
+    "M8": ("n",  False, 17.4,  0.42, 6,       7.26),
 }
 
 
@@ -188,9 +188,9 @@ WELL_BOTTOM  = 11.50
 # and in the middle, so both sit on the same gradient.
 BIAS_DEVICES = {
     #          W     L     fingers  left  bottom
-    "M4":     (0.98, 0.42, 2,       0.50, 1.20),
-    "M2":     (2.00, 1.50, 2,       2.84, 1.20),
-    "mirror": (3.00, 0.44, 4,       1.00, 12.30),
+    "M4":     (0.65, 0.42, 2,       0.50, 1.20),
+    "M2":     (2.00, 1.00, 2,       2.84, 1.20),
+    "mirror": (2.00, 0.44, 4,       1.00, 12.30),
 }
 ROW_DEGEN    = 0.80     # met1 rows
 ROW_VBN_OUT  = 10.70
@@ -442,7 +442,7 @@ def draw_starved_cell(layout):
     for name, columns in (("M1", (0, 2, 4)), ("M5", (0, 2, 4, 6, 8))):
         for k in columns:
             sheet.column_li(devices[name], k, height - 0.47)
-    for name, columns in (("M4", (0, 2)), ("M8", (0, 2, 4)), ("M9", (1,))):
+    for name, columns in (("M4", (0, 2, 4)), ("M8", (0, 2, 4, 6)), ("M9", (1,))):
         for k in columns:
             sheet.column_li(devices[name], k, 0.415)
 
@@ -459,8 +459,8 @@ def draw_starved_cell(layout):
 
     # internal nodes in met1
     internal = {
-        "FOOT1": (FOOT_ROW["FOOT1"], [("M4", 1), ("M3", 0)]),
-        "FOOT2": (FOOT_ROW["FOOT2"], [("M7", 0), ("M8", 1), ("M8", 3)]),
+        "FOOT1": (FOOT_ROW["FOOT1"], [("M4", 1), ("M4", 3), ("M3", 0)]),
+        "FOOT2": (FOOT_ROW["FOOT2"], [("M7", 0), ("M8", 1), ("M8", 3), ("M8", 5)]),
         "HEAD1": (HEAD_ROW, [("M1", 1), ("M1", 3), ("M2", 0)]),
         "HEAD2": (HEAD_ROW, [("M6", 0), ("M5", 1), ("M5", 3), ("M5", 5), ("M5", 7)]),
     }
@@ -705,7 +705,8 @@ def draw_bias_decap(layout):
     rail = CELL_HEIGHT - RAIL / 2
     sheet.box("met1", 0, CELL_HEIGHT - RAIL, VDD_LANDING + 0.3, CELL_HEIGHT)
     sheet.landing(VDD_LANDING, rail)
-    sheet.box("met4", DECAP_P_AT + DECAP - 1.0, rail - LANDING / 2, VDD_LANDING + LANDING / 2, rail + LANDING / 2)
+    sheet.box("met4", DECAP_P_AT + DECAP - 1.0, min(rail - LANDING / 2, top - 1.0),
+              VDD_LANDING + LANDING / 2, rail + LANDING / 2)
 
     sheet.box("boundary", 0, -0.05, VDD_LANDING + 0.5, top + 0.2)
     return cell

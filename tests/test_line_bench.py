@@ -170,8 +170,8 @@ def test_search_skips_sweep_points_too_slow_for_the_run():
 def test_search_fails_out_of_range_or_unsettled():
     with pytest.raises(MeasureError, match="slower than 4.000 ns even at VCTRL 1.800 V"):
         line.search(sweep_of(lambda vctrl: 2 * concave_span(vctrl)), concave_span, SWEEP)
-    with pytest.raises(MeasureError, match="faster than 4.000 ns even at VCTRL 0.600 V"):
-        line.search(sweep_of(lambda vctrl: 0.5 * concave_span(vctrl)), concave_span, SWEEP)
+    with pytest.raises(MeasureError, match="faster than 4.000 ns even at VCTRL 0.400 V"):
+        line.search(sweep_of(lambda vctrl: 0.5 * concave_span(vctrl + 0.2)), concave_span, SWEEP)
 
     def jump(vctrl):
         return PERIOD + (5e-12 if vctrl < ROOT else -5e-12) + (vctrl - ROOT) * -1e-9
@@ -182,3 +182,29 @@ def test_search_fails_out_of_range_or_unsettled():
         line.search(sweep_of(concave_span), lambda vctrl: np.nan, SWEEP)
     with pytest.raises(MeasureError):
         line.search(lambda points: [np.nan] * len(points), concave_span, SWEEP)
+
+
+def test_search_halves_the_gap_to_a_point_too_slow_for_the_run():
+    def quick(vctrl):
+        return concave_span(vctrl + 0.4)
+
+    def cut(vctrl):
+        span = quick(vctrl)
+        return span if span < 4.2e-9 else np.nan
+    vctrl, span, steps, points = line.search(sweep_of(cut), quick, SWEEP)
+    assert vctrl == pytest.approx(ROOT - 0.4, abs=2e-4)
+    assert [point for point, _ in points[len(SWEEP):len(points) - steps]] == pytest.approx([0.7, 0.65])
+
+
+def test_search_steps_below_the_sweep():
+    def quick(vctrl):
+        return concave_span(vctrl + 0.5)
+    vctrl, span, steps, points = line.search(sweep_of(quick), quick, SWEEP)
+    assert vctrl == pytest.approx(ROOT - 0.5, abs=2e-4)
+    assert [point for point, _ in points[len(SWEEP):len(points) - steps]] == pytest.approx([0.5])
+
+
+def test_slower_point_stops_at_the_lowest_control():
+    assert line.slower_point([(0.6, 3e-9), (0.8, 2e-9)]) == pytest.approx(0.5)
+    assert line.slower_point([(0.45, 3e-9), (0.8, 2e-9)]) is None
+    assert line.slower_point([(0.5, np.nan), (0.6, 3e-9)], lowest=0.55) == pytest.approx(0.55)
