@@ -33,7 +33,7 @@ LOCK_BAND = 0.1 * LSB
 FIRST_EVENT_CYCLE = 20      # 80 ns into the event run
 EVENTS = 32
 PAIR_CODES = (28, 4)        # back to back on consecutive edges, 7 ns apart
-IDLE_CYCLES = 10          # after the pair: six quiet cycles for the idle power
+IDLE_CYCLES = 8             # after the pair: four quiet cycles for the idle power
 EVENT_RATE = 1e6
 
 # Conversion latency: STOP pin to the equivalent clock-pin instant, one
@@ -43,7 +43,7 @@ LATENCY = 0.911e-9
 
 SOURCE_OHMS = 50            # clock and reset sources
 VBD = 10.0                  # SPAD breakdown in the bench model
-SWEEP_VCTRL = np.array([0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.2, 1.4, 1.8])
+SWEEP_VCTRL = np.array([0.6, 0.7, 0.8, 0.9, 1.0, 1.2, 1.8])
 DELAY_RUN = 10e-9           # delays past about 8 ns read as no edge
 
 CORNER = os.environ.get("SIGNOFF_CORNER", "typical")

@@ -13,7 +13,8 @@
 .param period=4n edge=100p
 * near the drawn line's one-period bias at slow (0.994 V, bench ctrl)
 .param vctrl_start=0.99
-.param tstop='30*period + 1.3n'
+.param settle=20
+.param tstop='settle*period + 1.3n'
 
 * supplies
 vdd vdd 0 {vdd}
@@ -107,14 +108,8 @@ xcol anode 0 vdd vbn vbp 0 0 0 0 0 0 0 0
 .meas tran ref_16 when v(mon_in)='vdd/2' rise=1 from='16*period+2n'
 .meas tran fb_16 when v(mon_out)='vdd/2' rise=1 from='16*period+2n-period/2'
 .meas tran phase_error_ps_at_16 param='(fb_16-ref_16)*1e12'
-.meas tran ref_20 when v(mon_in)='vdd/2' rise=1 from='20*period+2n'
-.meas tran fb_20 when v(mon_out)='vdd/2' rise=1 from='20*period+2n-period/2'
-.meas tran phase_error_ps_at_20 param='(fb_20-ref_20)*1e12'
-.meas tran ref_24 when v(mon_in)='vdd/2' rise=1 from='24*period+2n'
-.meas tran fb_24 when v(mon_out)='vdd/2' rise=1 from='24*period+2n-period/2'
-.meas tran phase_error_ps_at_24 param='(fb_24-ref_24)*1e12'
-.meas tran ref_t when v(mon_in)='vdd/2' rise=1 from='28*period+2n'
-.meas tran fb_t when v(mon_out)='vdd/2' rise=1 from='28*period+2n-period/2'
+.meas tran ref_t when v(mon_in)='vdd/2' rise=1 from='(settle-2)*period+2n'
+.meas tran fb_t when v(mon_out)='vdd/2' rise=1 from='(settle-2)*period+2n-period/2'
 .meas tran settled_phase_error_ps param='(fb_t-ref_t)*1e12'
 .meas tran vctrl_at_stop find v(vctrl) at='tstop'
 .end

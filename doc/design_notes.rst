@@ -409,11 +409,20 @@ wire), at the four corners and at ff, 1.7 V, 85 C.
    typical on the first drawn cell it gave VCTRL within 1.7 mV of the
    whole-IP run, the static error within 0.13 ps and the same locked delay,
    but a lock time of 237 against 197 ns, because the error's slow tail
-   enters the 0.1 LSB band later. The dnl deck has bypass now (a nominal
-   run at slow took 19 minutes), and CI runs the eight dnl samples first,
-   seven at a time, then the four column benches, with the drawn line's
-   configuration beside them one job at a time, so that memory stays under
-   21 GB.
+   enters the 0.1 LSB band later.
+
+   The dnl deck has bypass now, and it runs 20 periods instead of 30 from a
+   start near the drawn line's one-period bias at slow, so that its eight
+   samples, four at a time after the column benches, fit in CI's time. A
+   nominal run at slow of the 30-period deck took 19 minutes and printed
+   -13.4, -10.3, -6.5, -2.5, 1.0 and 3.9 ps of phase error at periods 8 to
+   28, so the loop is still settling at about 1 ps a period there, and the
+   boundary bin takes what is left at the STOP. signoff starts a
+   configuration's runs in the order of its rows, so the column benches
+   (4.6 GB each with their two ngspice) go first; a first try with seven
+   jobs put three dnl samples beside them and filled the machine's memory
+   within five minutes, and was stopped. CI runs four jobs, with the drawn
+   line's configuration beside them one job at a time.
 5 Crossed corners
 -----------------
 

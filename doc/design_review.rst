@@ -210,9 +210,11 @@ README, each with the run that made it.
        cells at the head of ``tdc_line``, so it tracks the clock path and
        the replica carries it too.
      - Block bench ``ctrl`` at the four locked and four crossed corners,
-       outside CI: latency 984 to 1026 ps (±21 ps about 1005 ps), runt
-       margin 231 ps or more. ``decode_error_lsb`` of the column bench at
-       every corner in CI.
+       outside CI: latency 984 to 1026 ps (±21 ps about 1005 ps) on the
+       schematic line. On the drawn line (four locked corners) 871 to
+       951 ps (±40 ps about 911 ps, design notes 2.12), runt margin 231 ps
+       or more. ``decode_error_lsb`` of the column bench at every corner in
+       CI.
    * - CR2
      - high
      - Detector and pump balance their charge with FB 10 ps late at
@@ -269,8 +271,10 @@ README, each with the run that made it.
      - The whole-IP transient costs 6.4 s of CPU a simulated ns, each
        ngspice holds 2 GB, and the fast corner's 830 ns run hit its limit.
      - ``bypass=1``, the split column bench (characterisation, then the lock
-       and event runs in parallel, at most two ngspice a bench) and
-       ``signoff run -j 4``, so at most eight ngspice run at once.
+       and event runs in parallel, at most two ngspice a bench). With the
+       line extracted, the lock run loads the loop with the idle column's
+       rail load, the dnl deck runs 20 periods, and the drawn line's
+       configuration runs beside the column's (design notes 4.7).
      - CI wall time in the README: 4976 s with the longest bench at
        58 minutes, against 70 and 45 minutes (listed in
        ``signoff/pending``).
