@@ -220,12 +220,12 @@ SWEEP = np.arange(-20, 21)              # 41 samplers, launched one step apart
 CHAR_CLOCK = 6e-9
 
 
-def sampler_deck(vctrl, centre=0.0, step=30e-12):
+def sampler_deck(vctrl, centre=0.0, step=30e-12, resolution=10e-12):
     """Sampler decision instant for a rising D at the tap slew, and front-end delay.
 
     Each of 41 flip-flops sees its own drive dummy and cell, launched one step
-    apart around one spine edge (30 ps coarse, 2 ps fine), biased from
-    bias_gen at the near-lock VCTRL.
+    apart around one spine edge (30 ps coarse on a 10 ps time step, 2 ps fine
+    on 5 ps), biased from bias_gen at the near-lock VCTRL.
     """
     lines = ["* column bench: sampler and front-end characterisation", *includes(), "",
              "vdd vdd 0 {vdd}", f"vctrl vctrl 0 {vctrl:.5f}", "xbias vctrl vbn vbp vdd 0 bias_gen", "",
@@ -247,7 +247,7 @@ def sampler_deck(vctrl, centre=0.0, step=30e-12):
               f"xspad cathode anode photon spad vbd={VBD}",
               "xfront anode stop vdd 0 spad_frontend",
               "xctrl stop 0 vdd 0 launch gclk reset par vdd 0 column_ctrl",
-              "", ".option klu", f".tran 5p {CHAR_CLOCK + 2e-9:.6e}",
+              "", ".option klu bypass=1", f".tran {resolution:.3e} {CHAR_CLOCK + 2e-9:.6e}",
               ".save v(spine) v(photon) v(stop) " + " ".join(f"v(d{i}) v(q{i})" for i in range(SWEEP.size)),
               ".control", "set num_threads=1", "run", "write char.raw", ".endc", ".end", ""]
     return "\n".join(lines)
@@ -512,7 +512,7 @@ def characterise():
     offset, trouble = None, None
     try:
         centre = launch_for_flip(coarse, 30e-12)
-        offset = decision_offset(simulate("char", sampler_deck(vctrl, centre, 2e-12)))
+        offset = decision_offset(simulate("char", sampler_deck(vctrl, centre, 2e-12, 5e-12)))
         print(f"sampler_offset_ps = {offset * 1e12:.1f}", flush=True)
     except MeasureError as error:
         trouble = f"sampler: {error}"

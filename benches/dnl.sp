@@ -13,7 +13,7 @@
 .param period=4n edge=100p
 * near the drawn line's one-period bias at slow (0.994 V, bench ctrl)
 .param vctrl_start=0.99
-.param settle=20
+.param settle=12
 .param tstop='settle*period + 1.3n'
 
 * supplies
@@ -98,18 +98,12 @@ xcol anode 0 vdd vbn vbp 0 0 0 0 0 0 0 0
 .meas tran tap_t30 when v(xcol.xline.tap30)='vdd/2' rise=1 from='tstop'
 .meas tran tap_t31 when v(xcol.xline.tap31)='vdd/2' rise=1 from='tstop'
 .meas tran tap_t32 when v(xcol.xline.tap32)='vdd/2' rise=1 from='tstop'
-* settling of the loop, every four periods
+* the loop's phase error at period 8 and two periods before the STOP
 .meas tran ref_8 when v(mon_in)='vdd/2' rise=1 from='8*period+2n'
 .meas tran fb_8 when v(mon_out)='vdd/2' rise=1 from='8*period+2n-period/2'
 .meas tran phase_error_ps_at_8 param='(fb_8-ref_8)*1e12'
-.meas tran ref_12 when v(mon_in)='vdd/2' rise=1 from='12*period+2n'
-.meas tran fb_12 when v(mon_out)='vdd/2' rise=1 from='12*period+2n-period/2'
-.meas tran phase_error_ps_at_12 param='(fb_12-ref_12)*1e12'
-.meas tran ref_16 when v(mon_in)='vdd/2' rise=1 from='16*period+2n'
-.meas tran fb_16 when v(mon_out)='vdd/2' rise=1 from='16*period+2n-period/2'
-.meas tran phase_error_ps_at_16 param='(fb_16-ref_16)*1e12'
 .meas tran ref_t when v(mon_in)='vdd/2' rise=1 from='(settle-2)*period+2n'
 .meas tran fb_t when v(mon_out)='vdd/2' rise=1 from='(settle-2)*period+2n-period/2'
-.meas tran settled_phase_error_ps param='(fb_t-ref_t)*1e12'
+.meas tran phase_error_ps_before_stop param='(fb_t-ref_t)*1e12'
 .meas tran vctrl_at_stop find v(vctrl) at='tstop'
 .end

@@ -351,6 +351,25 @@ wire), at the four corners and at ff, 1.7 V, 85 C.
    periods, VCTRL at 0.933 V and 72.7 ps of phase error, still converging:
    the loop now locks at slow, but more slowly than the 300 ns target.
 
+3.14 Loop ringing with the widened cell
+   In the clean-clone CI run on commit c39e870 (extracted line, cell of
+   attempt 2) the lock run from reset did not settle at any corner within
+   420 ns. At typical VCTRL fell from VDD to 0.46 V, 0.38 V below its lock
+   value, before the replica's delay answered, then swung back to 0.95 V,
+   and the run ended with -145 ps of error and 76 % overshoot; fast ended at
+   -256 ps (97 %), slow and slow_cold at 45 and 56 ps still creeping in.
+   With the stronger bias mirror input (L 1.0 um) and the wider cell, the
+   line's delay hardly moves from VDD down to 1.0 V and then falls steeply
+   (2.60 ns at 1.8 V, 3.12 ns at 1.0 V and 4.45 ns at 0.8 V at fast), so
+   the loop slews through the flat top at full pump current and overshoots
+   on the steep part, where its gain is also higher. Near lock the loop is stable: the event runs, started near the
+   lock bias, decoded all 32 events at every corner within 0.24 LSB. The
+   bias mirror has to be redrawn with the widened cell. A scratch run of
+   bench ``line`` at slow with the first cell's mirror (input L 1.5 um,
+   diodes at full width) found one period at 1.25 V and 3.63 ns at
+   VCTRL = VDD, so that mirror would keep the lock on the flatter part of
+   the curve at slow; its loop runs were not finished.
+
 4 Tools
 -------
 
@@ -411,7 +430,7 @@ wire), at the four corners and at ff, 1.7 V, 85 C.
    but a lock time of 237 against 197 ns, because the error's slow tail
    enters the 0.1 LSB band later.
 
-   The dnl deck has bypass now, and it runs 20 periods instead of 30 from a
+   The dnl deck has bypass now, and it runs fewer periods than 30 from a
    start near the drawn line's one-period bias at slow, so that its eight
    samples, four at a time after the column benches, fit in CI's time. A
    nominal run at slow of the 30-period deck took 19 minutes and printed
@@ -419,10 +438,25 @@ wire), at the four corners and at ff, 1.7 V, 85 C.
    28, so the loop is still settling at about 1 ps a period there, and the
    boundary bin takes what is left at the STOP. signoff starts a
    configuration's runs in the order of its rows, so the column benches
-   (4.6 GB each with their two ngspice) go first; a first try with seven
+   (4.9 GB each with their two ngspice) go first; a first try with seven
    jobs put three dnl samples beside them and filled the machine's memory
    within five minutes, and was stopped. CI runs four jobs, with the drawn
    line's configuration beside them one job at a time.
+
+   That run, on commit c39e870, took 7313 s, still over the limit, with
+   other runs of this work on the machine for part of it: the column
+   benches took 82 to 94 minutes (the event run at fast alone 77), and the
+   eight dnl samples of 20 periods, about 15 minutes each, came after them
+   four at a time. In its dnl samples the loop still moved by up to 44 ps
+   between periods 8 and 18, while the DNL was 0.014 to 0.210 LSB. The
+   commit after it runs the dnl deck over 12 periods (a nominal run at slow
+   took 8.8 minutes beside other runs and gave 0.237 LSB with the loop
+   33 ps from lock two periods before the STOP), the coarse sampler run on a 10 ps step with bypass (front-end
+   delay and sampler offset within 0.3 ps of the 5 ps run at typical and
+   fast), and the drawn line's configuration at niceness 5, so that it
+   slows the column benches less and takes the cores the dnl samples
+   leave. That should bring CI to
+   about 105 minutes; it was not run whole.
 5 Crossed corners
 -----------------
 

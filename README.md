@@ -36,73 +36,60 @@ voltages (VBN, VBP) reach the column. No figure is trimmed or calibrated.
 ## 1 Results
 
 The figures below come from the clean-clone run of `.ci/run` on commit
-8c7051d, which ran `signoff run -j 4` on `signoff/tdc_column.toml` (benches
-`column`, `dnl` and `cp_buffer`, and the planted buffer fault) and on
-`signoff/tdc_line.toml` (DRC, LVS and bench `line`). Both configurations
-take the column line and its bias mirror extracted from the drawn layout
-(capacitance only); every other block is the schematic. Rows that are not
-met stand in `signoff/pending` with their reasons.
+c39e870, which ran `signoff run -j 4` on `signoff/tdc_column.toml` (benches
+`column`, `dnl` and `cp_buffer`, and the planted buffer fault) and, beside
+it, `signoff run -j 1` on `signoff/tdc_line.toml` (DRC, LVS and bench
+`line`). Both configurations take the column line and its bias mirror
+extracted from the drawn layout (capacitance only), with the starved cell
+widened for its drawn loads (design notes 3.13); every other block is the
+schematic. `signoff/tdc_column.toml` ended SIGNOFF OPEN, with every failed
+row in `signoff/pending`, and `signoff/tdc_line.toml` ended SIGNOFF PASS.
 
 | Row | Limit | typical | slow | slow_cold | fast | Status |
 |---|---|---|---|---|---|---|
-| Whole column at typical, worst decode error (function_typical) | ≤ 1 LSB | 1.194 | | | | open |
-| Whole column, worst decode error | ≤ 1 LSB | 1.194 | no lock | no lock | 1.167 | open |
-| Whole column, events decoded of 32 | 32 | 31 | no lock | no lock | 31 | open |
-| Words with no STOP (project row) | 0 | 0 | no lock | no lock | 0 | open |
-| Column span, tap 0 to tap 32 | 3975 to 4025 ps | 4033.3 | no lock | no lock | 4028.1 | open |
-| DLL static phase error | ≤ 15 ps | 5.3 | 392.5 | 345.8 | 2.6 | open |
-| Lock from reset | ≤ 1000 ns | 197 | no lock | no lock | 225 | open |
-| Locked replica delay | 0.9 to 1.1 periods | 1.001 | 1.098 | 1.087 | 1.001 | open |
-| Power at 1 MS/s | ≤ 1.5 mW | 1.94 | | | | open |
-| DNL, 8 mismatch samples | ≤ 0.75 LSB | | no value | | | open |
-| Missing codes, 8 mismatch samples | 0 | | no value | | | open |
+| Whole column at typical, worst decode error (function_typical) | ≤ 1 LSB | 0.185 | | | | met |
+| Whole column, worst decode error | ≤ 1 LSB | 0.185 | 0.224 | 0.240 | 0.177 | met |
+| Whole column, events decoded of 32 | 32 | 32 | 32 | 32 | 32 | met |
+| Words with no STOP (project row) | 0 | 0 | 0 | 0 | 0 | met |
+| Column span, tap 0 to tap 32 | 3975 to 4025 ps | 4022.6 | 4104.3 | 4038.9 | 4011.4 | open |
+| DLL static phase error | ≤ 15 ps | 144.5 | 45.1 | 56.4 | 255.7 | open |
+| Lock from reset | ≤ 1000 ns | not in 420 ns | not in 420 ns | not in 420 ns | not in 420 ns | open |
+| Locked replica delay | 0.9 to 1.1 periods | 0.964 | 1.011 | 1.014 | 0.936 | met |
+| Power at 1 MS/s | ≤ 1.5 mW | 2.29 | | | | open |
+| DNL, 8 mismatch samples | ≤ 0.75 LSB | | 0.210 | | | met |
+| Missing codes, 8 mismatch samples | 0 | | 0 | | | met |
 | Buffer phase margin | ≥ 60 deg | 75.8 | 77.8 | 73.8 | 74.1 | met |
-| Drawn line DNL (tdc_line) | ≤ 0.75 LSB | | no one-period bias | | | open |
+| Drawn line DNL, 8 mismatch samples (tdc_line) | ≤ 0.75 LSB | | 0.028 | | | met |
 | Model span, controller bench and reset, flow | | | | | | not built |
 
-At slow and slow_cold the drawn line spans 4.31 and 4.28 ns even at
-VCTRL = VDD, so the column bench finds no control voltage for one period
-and stops after its delay sweep, and the loop settles with the replica at
-1.10 and 1.09 periods (392 and 346 ps of phase error, at VCTRL 1.58 and
-1.59 V). The cell's wiring, about 14 fF a cell against the 2 fF that the
-schematic estimated, makes the drawn line 38 to 54 % slower than its
-schematic (design notes 3.13). The cell has to be resized for its drawn
-loads, and its energy with it: the same wiring takes the power at typical
-to 1.94 mW, of which the loop (with the replica line running every period)
-is 1.78 mW.
+The widened cell brings the drawn line to one period at every corner, so
+the column converts everywhere: all 32 mid-bin events are decoded within
+0.24 LSB of their STOP times with the latency constant of 0.911 ns set on
+the drawn line, and no word is made without a STOP. The loop does not
+acquire well, though. From reset it rings at typical and fast (overshoot
+76 and 97 %) and creeps in at slow and slow_cold, so none of the four lock
+runs settles within its 420 ns, and the static phase error in the table is
+what is left at their end. The bias mirror that went with the widened cell
+puts lock on the steep part of the control curve below a long flat top
+(design notes 3.14). At slow and slow_cold the event runs start while the
+loop still settles (its error is -68 ps at the first STOP at slow_cold),
+which takes the worst span to 4104 and 4039 ps; the mean spans are 4016
+to 4022 ps. The replica of the widened cell runs every period and takes
+the power at typical to 2.29 mW, of which the loop is 2.14 mW.
 
-At typical and fast the drawn line converts correctly against its own tap 0
-(0.033 and 0.036 LSB), and the loop locks in 197 and 225 ns with 5.3 and
-2.6 ps of static error (overshoot 1.1 and 18.9 %). Every word is one code
-below its ideal against the STOP pin, because the latency constant of
-1.005 ns was set on the schematic line; the 125 ps shift is not located
-yet. The column's span is 4023 and 4026 ps on average over the events that
-reach tap 32, and 4033 and 4028 ps at worst.
+The dnl samples of that run settled the loop over 20 periods from
+VCTRL = 0.99 V and gave 0.014 to 0.210 LSB with no missing code. The
+commit after it runs them over 12 periods, so their figures will move (a
+nominal run of that deck at slow, outside CI, gave 0.237 LSB), and the column bench's coarse sampler run takes a 10 ps time step
+(front-end delay and sampler offset within 0.3 ps of the 5 ps run at
+typical and fast, scratch runs).
 
-The earlier clean-clone run on commit 335c516 took the schematic line with
-wire estimates. It met every row at every corner except the span (4022 to
-4031 ps) and the static phase error (11.3 to 26.1 ps), with decode errors of
-0.19 to 0.81 LSB, lock in 205 to 277 ns, 1.44 mW at typical and a DNL of
-0.592 LSB at slow. The 100 fF MIM on VCTRL since then brought the loop
-bench's static error to 7.5, 9.3, 14.2 and -3.2 ps (typical, slow,
-slow_cold, fast, schematic line with wire estimates).
-
-The other blocks (pfd, charge_pump, cp_buffer, spad_frontend, counter,
-column_ctrl) are simulated from their schematics. The DNL bench at slow
-printed no tap times for taps 16 to 32 in its first sample, so it has no
-value there.
-
-The CI run spent 7826 s (130 minutes) on `signoff/tdc_column.toml`: about
-75 minutes for the four column benches on the extracted line (against 48 to
-58 on the schematic line) and about 25 minutes for each DNL sample, four at
-a time. It ended that configuration with SIGNOFF FAIL because the row
-function_typical was not yet in `signoff/pending` (it is now). The whole
-run took 8228 s (137 minutes) against the 70-minute aim, and
-`signoff/tdc_line.toml` ended SIGNOFF FAIL there because starved_cell still
-had an empty layout key on that commit (it has its layout now). The planted buffer fault was caught. `signoff/tdc_line.toml` was run on its own on commit
-59692ff from a clean clone: DRC and LVS of tdc_line, bias_gen and
-starved_cell pass, and bench `line` finds no one-period bias at slow in any
-of its 8 samples (SIGNOFF OPEN).
+The CI run took 7313 s, over CI's limit of 7200 s, with other runs of this
+work beside it on the machine for part of the time. The column benches
+took 82 to 94 minutes each (the event run at fast alone 77 minutes, two
+ngspice of 3.1 and 1.8 GB a bench), and the eight dnl samples of about 15
+minutes came after them, four at a time. The commit after it should take
+about 105 minutes (design notes 4.7); that is an estimate, not a run.
 
 ## 2 Operation
 
@@ -125,8 +112,9 @@ word is W = (32 C − n) mod 8192, where C is the captured counter. A STOP that
 tap 0 just misses is taken one edge later with n = 32, which gives the same
 word, so the counter boundary needs no special case. The counter changes on
 the falling clock edge. The conversion latency, from the STOP pin to the
-equivalent CLK pin instant, is 1.005 ns at every corner (block bench `ctrl`,
-984 to 1026 ps over the four locked and four crossed corners, schematic).
+equivalent CLK pin instant, is 0.911 ns at every corner (block bench `ctrl`
+on the drawn line, 871 to 951 ps over the four locked corners; 984 to
+1026 ps on the schematic line).
 
 The loop launches the replica line on every clock edge and compares its tap 0
 and tap 32 monitors in a tri-state detector. Taps 1 to 31 carry bare gate
@@ -161,9 +149,13 @@ The pins of `tdc_top`, the loop with one column, are listed below.
 ### 2.2 Reset and lock
 
 With CLK running, LOOP_RST_N is held low for at least 8 ns, which brings the
-replica to its minimum delay (0.50 to 0.84 periods over the corners). After
-its release the loop settles within ±0.1 LSB of its final phase error in
-205 to 277 ns at the four corners (lock runs of the clean-clone CI run on commit 335c516, schematic line with wire estimates; 197 and 225 ns at typical and fast on the drawn line in the run on 8c7051d, extracted). RST_N clears
+replica to its minimum delay (0.60 to 0.86 periods over the corners on the
+drawn line with the widened cell). After its release the loop is meant to
+settle within ±0.1 LSB of its final phase error in 300 ns. It did so in
+205 to 277 ns on the schematic line (CI run on commit 335c516) and in 197
+and 225 ns at typical and fast on the first drawn cell (CI run on 8c7051d);
+with the widened cell it did not settle within 420 ns at any corner (CI
+run on c39e870, design notes 3.14). RST_N clears
 the launch and ready state, holds the parity at 0 and the line in reset, and
 keeps the clock gate open, so the samplers clear. Conversions are valid once
 the loop has settled. RST_N can be pulsed at any time without moving the
@@ -197,7 +189,7 @@ first.
 | Command | What it does |
 |---|---|
 | `make test` | runs the measurement code's tests (pytest), in seconds |
-| `make typical` | builds the netlists and runs the whole column at the typical corner; about 45 minutes, figures print when it ends, and a missed row ends it with an error |
+| `make typical` | builds the netlists and runs the whole column at the typical corner; about 85 minutes, figures print when it ends, and a missed row ends it with an error |
 
 `make layout` draws tdc_line and bias_gen into `build/layout/tdc_line.gds`
 with `$PYTHON_EXE`, the Python that has the klayout module, and `make
@@ -218,9 +210,10 @@ and events in one transient). They run on the schematic line unless
 
 `bash .ci/run` is what CI runs: it installs the Python packages, builds the
 netlists from the xschem schematics and the layout, runs the tests, runs
-`signoff run -j 4` on every configuration in `signoff/`, and prints
-`signoff/pending`. At most eight ngspice run at once (two a column bench),
-each holding about 2 GB.
+`signoff run` on both configurations at once (`signoff/tdc_column.toml` with
+four jobs, `signoff/tdc_line.toml` with one at a lower priority), prints
+both reports and `signoff/pending`. At most nine ngspice run at once (two a
+column bench), holding up to 21 GB together.
 
 The project needs the machine's own tools: ngspice 45, xschem, the sky130A
 kit under `$PDK_ROOT`, Python 3, and `signoff`, the sign-off command.
