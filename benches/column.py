@@ -98,7 +98,8 @@ def idle_column():
     the loop: the starving devices with heads at VDD and feet at ground (or
     whole cells with their inputs low, in the schematic line), the decoupling
     and the rail wiring. The front end and control block stay as they are.
-    Leaving the idle samplers and cells out roughly halves the lock run.
+    Leaving the idle samplers and cells out saves about a third of the lock
+    run's time and memory.
     """
     text = Path(NETLIST).read_text(errors="replace")
     idle = {"head": "VDD", "foot": "VSS", r"^(tap\d+|pre\d+|tail|reset)$": "VSS"}
@@ -201,7 +202,7 @@ def event_deck(photons, vctrl):
     return top_deck("event run near lock", photons, high, column_reset, event_run_end(), saves, initial)
 
 
-def delay_deck(sweep, name):
+def delay_deck():
     """Replica line delay, tap 0 to tap 32, against VCTRL through bias_gen."""
     lines = ["* column bench: line delay against VCTRL", *includes(), "",
              "vdd vdd 0 {vdd}", "vctrl vctrl 0 1.0", "xbias vctrl vbn vbp vdd 0 bias_gen",
@@ -209,9 +210,9 @@ def delay_deck(sweep, name):
              "xline ck 0 0 " + " ".join(f"q{index}" for index in range(33)) + " mon_in mon_out"
              + " 0" * 8 + " " + " ".join(f"c{index}" for index in range(8)) + " 0 par vbn vbp vdd 0 tdc_line",
              "", ".option klu bypass=1", ".control", "set num_threads=1"]
-    for index, vctrl in enumerate(sweep):
-        lines += [f"alter vctrl dc={vctrl:.5f}", f"tran {STEP:.3e} {DELAY_RUN:.3e}",
-                  f"write {name}{index}.raw v(xline.tap0) v(xline.tap32)"]
+    for index, vctrl in enumerate(SWEEP_VCTRL):
+        lines += [f"alter vctrl dc={vctrl}", f"tran {STEP:.3e} {DELAY_RUN:.3e}",
+                  f"write delay{index}.raw v(xline.tap0) v(xline.tap32)"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -285,11 +286,11 @@ def simulate(name, text):
 # -----------------------------------------------------------------------------
 # Characterisation
 # -----------------------------------------------------------------------------
-def line_delays(sweep, name):
-    """VCTRL and line delay of each point of a sweep; NaN where tap 32 never rose."""
+def line_delays():
+    """VCTRL and line delay of each point of the sweep; NaN where tap 32 never rose."""
     points = []
-    for index, vctrl in enumerate(sweep):
-        vectors = raw.read(FOLDER / f"{name}{index}.raw")
+    for index, vctrl in enumerate(SWEEP_VCTRL):
+        vectors = raw.read(FOLDER / f"delay{index}.raw")
         start = rising(vectors, "v(xline.tap0)")
         end = rising(vectors, "v(xline.tap32)")
         if start.size != 1:
@@ -499,8 +500,8 @@ def power_figures(vectors):
 
 def characterise():
     """Near-lock VCTRL, front-end delay and sampler offset."""
-    finish(start("delay", delay_deck(SWEEP_VCTRL, "delay")))
-    points = line_delays(SWEEP_VCTRL, "delay")
+    finish(start("delay", delay_deck()))
+    points = line_delays()
     for vctrl, delay in points[np.isfinite(points[:, 1])]:
         print(f"line_delay_ps_at_{vctrl * 1000:.0f}mv = {delay * 1e12:.1f}")
     print(f"line_delay_points_beyond_run = {np.count_nonzero(~np.isfinite(points[:, 1]))}")
