@@ -440,8 +440,8 @@ wire), at the four corners and at ff, 1.7 V, 85 C.
    configuration's runs in the order of its rows, so the column benches
    (4.9 GB each with their two ngspice) go first; a first try with seven
    jobs put three dnl samples beside them and filled the machine's memory
-   within five minutes, and was stopped. CI runs four jobs, with the drawn
-   line's configuration beside them one job at a time.
+   within five minutes, and was stopped. The next run used four jobs, with
+   the drawn line's configuration beside them one job at a time.
 
    That run, on commit c39e870, took 7313 s, still over the limit, with
    other runs of this work on the machine for part of it: the column
@@ -451,12 +451,13 @@ wire), at the four corners and at ff, 1.7 V, 85 C.
    between periods 8 and 18, while the DNL was 0.014 to 0.210 LSB. The
    commit after it runs the dnl deck over 12 periods (a nominal run at slow
    took 8.8 minutes beside other runs and gave 0.237 LSB with the loop
-   33 ps from lock two periods before the STOP), the coarse sampler run on a 10 ps step with bypass (front-end
-   delay and sampler offset within 0.3 ps of the 5 ps run at typical and
-   fast), and the drawn line's configuration at niceness 5, so that it
-   slows the column benches less and takes the cores the dnl samples
-   leave. That should bring CI to
-   about 105 minutes; it was not run whole.
+   33 ps from lock two periods before the STOP), the coarse sampler run on
+   a 10 ps step with bypass (front-end delay and sampler offset within
+   0.3 ps of the 5 ps run at typical and fast), and the drawn line's configuration on its own before the
+   column's, eight samples at once, so that no more than eight ngspice
+   run (the c39e870 run had nine beside the column benches). That should
+   bring CI to about 110 minutes; it was not run whole.
+
 5 Crossed corners
 -----------------
 

@@ -31,11 +31,11 @@ C {lab_pin.sym} -20 -120 0 0 {name=l5 lab=VCTRL}
 C {lab_pin.sym} 20 -150 0 0 {name=l6 lab=VBP}
 C {lab_pin.sym} 20 -120 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} 20 -90 0 0 {name=l8 lab=DEGEN}
-T {VCTRL input, W/L 4. Weak, so VCTRL = VDD
-lands near the knee of the line's delay curve
-and the delay still moves with VCTRL up to
-VDD. At W/L 8 the top 0.8 V of VCTRL hardly
-moved the delay} 60 -150 0 0 0.2 0.2 {}
+T {VCTRL input, W/L 4, for enough current at
+VCTRL = VDD at slow with the widened cell.
+The line's delay now hardly moves above about
+1 V and falls steeply below it, so the loop
+rings from reset: to be redrawn} 60 -150 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/res_high_po.sym} 20 0 0 0 {name=R1 W=2 L=2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 20 -30 0 0 {name=l9 lab=DEGEN}

@@ -85,7 +85,11 @@ nominal run of that deck at slow, outside CI, gave 0.237 LSB), and the column be
 typical and fast, scratch runs).
 
 The CI run took 7313 s, over CI's limit of 7200 s, with other runs of this
-work beside it on the machine for part of the time. The column benches
+work beside it on the machine for part of the time. It ran the drawn line's
+configuration beside the column's, so nine ngspice ran at once while the
+column benches did; the commit after it starts the drawn line's
+configuration only once the column benches have ended (on its own it took
+484 s with eight jobs). The column benches
 took 82 to 94 minutes each (the event run at fast alone 77 minutes, two
 ngspice of 3.1 and 1.8 GB a bench), and the eight dnl samples of about 15
 minutes came after them, four at a time. The commit after it should take
@@ -210,10 +214,11 @@ and events in one transient). They run on the schematic line unless
 
 `bash .ci/run` is what CI runs: it installs the Python packages, builds the
 netlists from the xschem schematics and the layout, runs the tests, runs
-`signoff run` on both configurations at once (`signoff/tdc_column.toml` with
-four jobs, `signoff/tdc_line.toml` with one at a lower priority), prints
-both reports and `signoff/pending`. At most nine ngspice run at once (two a
-column bench), holding up to 21 GB together.
+`signoff run` on `signoff/tdc_column.toml` with four jobs (two ngspice a
+column bench), starts `signoff/tdc_line.toml` with four jobs once no column
+bench runs any more (with eight if the column's configuration has already
+ended), and prints both reports and `signoff/pending`. At most eight ngspice
+run at once, holding up to 21 GB together.
 
 The project needs the machine's own tools: ngspice 45, xschem, the sky130A
 kit under `$PDK_ROOT`, Python 3, and `signoff`, the sign-off command.
