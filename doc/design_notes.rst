@@ -453,10 +453,12 @@ wire), at the four corners and at ff, 1.7 V, 85 C.
    took 8.8 minutes beside other runs and gave 0.237 LSB with the loop
    33 ps from lock two periods before the STOP), the coarse sampler run on
    a 10 ps step with bypass (front-end delay and sampler offset within
-   0.3 ps of the 5 ps run at typical and fast), and the drawn line's configuration on its own before the
-   column's, eight samples at once, so that no more than eight ngspice
-   run (the c39e870 run had nine beside the column benches). That should
-   bring CI to about 110 minutes; it was not run whole.
+   0.3 ps of the 5 ps run at typical and fast), and the drawn line's
+   configuration only once no column bench runs, beside the four dnl
+   samples, so that no more than eight ngspice run (the c39e870 run had
+   nine beside the column benches; on its own the drawn line's
+   configuration took 484 s with eight jobs). That should bring CI to
+   about 105 minutes; it was not run whole.
 
 5 Crossed corners
 -----------------

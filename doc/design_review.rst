@@ -274,7 +274,8 @@ README, each with the run that made it.
        and event runs in parallel, at most two ngspice a bench). With the
        line extracted, the lock run loads the loop with the idle column's
        rail load, the dnl deck runs 12 periods, and the drawn line's
-       configuration runs first, on its own (design notes 4.7).
+       configuration starts once the column benches have ended (design
+       notes 4.7).
      - CI wall time in the README: 4976 s on the schematic line with the
        longest bench at 58 minutes; 7313 s on the extracted line (commit
        c39e870) with the longest bench at 94 minutes, against 70 and 45
