@@ -43,7 +43,7 @@ LATENCY = 0.911e-9
 
 SOURCE_OHMS = 50            # clock and reset sources
 VBD = 10.0                  # SPAD breakdown in the bench model
-SWEEP_VCTRL = np.array([0.6, 0.7, 0.8, 0.9, 1.0, 1.2, 1.8])
+SWEEP_VCTRL = np.array([0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.4, 1.8])
 DELAY_RUN = 10e-9           # delays past about 8 ns read as no edge
 
 CORNER = os.environ.get("SIGNOFF_CORNER", "typical")

@@ -11,8 +11,8 @@
 .include models/spad.spice
 
 .param period=4n edge=100p
-* near the drawn line's one-period bias at slow (0.994 V, bench ctrl)
-.param vctrl_start=0.99
+* near the loop's lock value at slow (1.244 V, bench loop on the drawn line)
+.param vctrl_start=1.24
 .param settle=12
 .param tstop='settle*period + 1.3n'
 

@@ -188,9 +188,9 @@ WELL_BOTTOM  = 11.50
 # and in the middle, so both sit on the same gradient.
 BIAS_DEVICES = {
     #          W     L     fingers  left  bottom
-    "M4":     (0.65, 0.42, 2,       0.50, 1.20),
-    "M2":     (2.00, 1.00, 2,       2.84, 1.20),
-    "mirror": (2.00, 0.44, 4,       1.00, 12.30),
+    "M4":     (0.98, 0.42, 2,       0.50, 1.20),
+    "M2":     (2.00, 1.50, 2,       2.84, 1.20),
+    "mirror": (3.00, 0.44, 4,       1.00, 12.30),
 }
 ROW_DEGEN    = 0.80     # met1 rows
 ROW_VBN_OUT  = 10.70

@@ -126,12 +126,13 @@ N 660 -640 660 -630 {lab=VZ}
 N 800 -650 800 -640 {lab=VZ}
 N 800 -640 660 -640 {lab=VZ}
 C {lab_wire.sym} 730 -640 0 0 {name=p60 sig_type=std_logic lab=VZ}
-C {sky130_fd_pr/res_high_po.sym} 800 -680 0 0 {name=RZ W=0.35 L=54 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 800 -680 0 0 {name=RZ W=0.35 L=108 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 800 -710 0 0 {name=l60 lab=VCTRL}
 C {lab_pin.sym} 780 -680 0 0 {name=l61 lab=VSS}
-T {about 50 kOhm; R C of about 25 ns puts a
-zero on the lag of the bias rails, so the
-loop settles without ringing} 840 -700 0 0 0.2 0.2 {}
+T {about 100 kOhm; R C of about 50 ns puts a
+zero on the lag of the bias rails, which is
+50 to 100 ns with the widened cell. At
+150 kOhm the loop held a limit cycle at fast} 840 -700 0 0 0.2 0.2 {}
 C {lab_pin.sym} 660 -570 0 0 {name=l57 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -600 0 0 {name=CV W=7 L=7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1000 -630 0 0 {name=l62 lab=VCTRL}
