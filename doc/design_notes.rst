@@ -368,7 +368,107 @@ wire), at the four corners and at ff, 1.7 V, 85 C.
    bench ``line`` at slow with the first cell's mirror (input L 1.5 um,
    diodes at full width) found one period at 1.25 V and 3.63 ns at
    VCTRL = VDD, so that mirror would keep the lock on the flatter part of
-   the curve at slow; its loop runs were not finished.
+   the curve at slow; its loop runs are in note 3.15.
+
+3.15 Bias mirror for the widened cell
+   The loop bench was run from reset with the bias mirror of the first
+   drawn cell (VCTRL input W/L 2.7 at L 1.5 um, diodes at full width) and
+   with one between the two (L 1.25 um, diodes at five sixths), and then
+   with the first of these and a larger zero resistor, one run a corner.
+   The runs used the bench's own deck, cut to 400 ns and run straight in
+   ngspice, because eight at once did not finish within the bench's
+   45 minutes. The line and bias_gen are extracted, every other block is
+   the schematic. The results are given in Table 1. Settled means within
+   0.1 LSB of the error over the run's last 100 ns, and the error there is
+   given even where the run never settled.
+
+   .. list-table:: Table 1. Loop from reset with the widened cell (bench ``loop`` deck, 400 ns)
+      :header-rows: 1
+
+      * - Mirror input, zero resistor
+        - typical
+        - slow
+        - slow_cold
+        - fast
+      * - L 1.0 um, 50 kOhm (CI lock runs on c39e870)
+        - 76 %, 144.5 ps
+        - 7 %, 45.1 ps
+        - 5 %, 56.4 ps
+        - 97 %, 255.7 ps
+      * - L 1.5 um, 50 kOhm
+        - 26.6 %, 1.4 ps
+        - 4.3 %, -6.8 ps
+        - 0.4 %, 17.5 ps, settled at 271 ns
+        - 57.8 %, 2.9 ps
+      * - L 1.25 um, 50 kOhm
+        - 43.8 %, -50.3 ps
+        - not run
+        - 0.7 %, 30.8 ps, settled at 279 ns
+        - 53.9 %, 80.5 ps
+      * - L 1.5 um, 100 kOhm (now in the design)
+        - 8.5 %, 8.6 ps
+        - 3.4 %, -21.2 ps
+        - 1.7 %, -6.8 ps, settled at 263 ns
+        - 39.7 %, 11.8 ps
+      * - L 1.5 um, 150 kOhm
+        - 4.2 %, -7.4 ps
+        - 2.8 %, -30.2 ps
+        - 2.2 %, -18.3 ps, settled at 271 ns
+        - 30.7 %, 26.6 ps
+
+   Each entry is the overshoot and the error over the last 100 ns. The
+   traces show why the loop rings. From VDD the pump pulls VCTRL down at
+   full error, and the replica's delay follows the bias rails, which lag
+   VCTRL by about 60 ns at typical and 100 ns at fast, where VCTRL passed
+   its lock value and fell to 0.43 V before the error changed sign. At low
+   VCTRL the mirror's current is small, so the rails are slower still. The
+   weak input keeps lock at 0.87 V (fast) to 1.26 V (slow), where the delay
+   curve is less steep, and the 100 kOhm resistor (R C about 50 ns) puts the
+   loop's zero nearer the rail lag. At 150 kOhm the fast corner held a
+   limit cycle of 110 to 165 ps, and the slow corners moved further from
+   zero. None of the variants settles within 300 ns at typical, slow and
+   fast: at 355 ns the error of the design's variant was -2.6, -16.6 and
+   17.2 ps there, still moving. The lag of the rails is set by the mirror's
+   current against the gate load of 80 starving cells, so a loop that
+   settles within the lock run needs faster rails (more mirror current,
+   which the power limit does not leave) or a column rail apart from the
+   replica's; that is not done yet. With the weak input the line's delay
+   at VCTRL = VDD at slow is 3.59 ns (0.90 T, scratch line run), above the
+   3.2 ns budget, but still below one period. In the clean-clone CI run on
+   commit 0d72b9c, which has this variant, the lock runs settled in 317 ns
+   (slow) and 265 ns (slow_cold), with 5.1 and 0.4 ps of static error, and
+   ended still ringing at typical and fast (overshoot 11.7 and 44.9 %,
+   8.7 and 11.0 ps over the last 100 ns).
+
+3.16 Power of the replica
+   A scratch run at typical of the extracted line and bias_gen (L 1.0 um
+   input) alone, launched by the 250 MHz clock at VCTRL = 0.844 V, drew
+   0.975 mA into the line (1.76 mW) and 80 uA into bias_gen (0.14 mW), so
+   the replica's switching is 82 % of the loop's 2.14 mW. That is about
+   53 fF switched each period for each of its 41 cells (pre-delay, drive
+   dummy, 32 cells and end dummy), of which the drawn wiring is about
+   14 fF. A run with the starving devices at shorter L (0.35 um PMOS,
+   0.18 um NMOS, widths and the diodes' L to match) was slower at
+   VCTRL = VDD (2.70 against 2.60 ns at typical, 3.57 against 3.44 ns at
+   slow) and drew the same power (1.77 mW), so a shorter device is not the
+   way down. The 1.5 mW limit needs the replica's switched charge nearly
+   halved: a replica launched every other period with a matched reference
+   path would save about 0.7 mW, and fewer pre-delay cells in the replica
+   about 0.3 mW. Neither is built.
+
+3.17 Spans stretched by the column's reset
+   In the CI run on commit 0d72b9c the column bench read a worst span of
+   4822.9 ps at slow and 4045.0 ps at slow_cold. The bench takes every
+   tap 32 edge within 1.25 T of a tap 0 edge. Read again from that run's
+   event waveforms, the three long spans (4822.9 and 4095.5 ps at slow,
+   4045.0 ps at slow_cold) are waves that reached tap 32 1.3 to 2.2 ns
+   after their capture edge, once the column's reset had begun: at slow
+   and slow_cold the ratioed reset device does not stop a wave in flight, and the wave
+   goes on at a reduced speed and clears by ripple. Every wave that reached
+   tap 32 within 1.17 ns of its capture edge spans 4011.6 to 4022.6 ps, at
+   all four corners. The captured words are not affected. The span has to
+   be taken only from waves that reach tap 32 before the reset; the bench
+   is not changed yet, so the row stays open.
 
 4 Tools
 -------
@@ -458,7 +558,16 @@ wire), at the four corners and at ff, 1.7 V, 85 C.
    samples, so that no more than eight ngspice run (the c39e870 run had
    nine beside the column benches; on its own the drawn line's
    configuration took 484 s with eight jobs). That should bring CI to
-   about 105 minutes; it was not run whole.
+   about 105 minutes; it was not run whole. The clean-clone run on commit
+   0d72b9c, which has these changes, took 5575 s with nothing else on the
+   machine.
+
+4.8 Loop bench cut off by its time limit
+   Eight runs of bench ``loop`` at once, with the extracted line, were
+   stopped by signoff after the bench's 45 minutes, each with about 2 GB
+   and no result. The same decks cut to 400 ns and run straight in ngspice
+   took 33 to 38 minutes eight at a time, so the bench's limit is now
+   75 minutes.
 
 5 Crossed corners
 -----------------
@@ -477,11 +586,11 @@ misses are listed in section 5.5 and in ``signoff/pending``.
 5.1 Charge-pump buffer
 ~~~~~~~~~~~~~~~~~~~~~~
 
-The buffer's loop gain in unity feedback is given in Table 1. The margin at
+The buffer's loop gain in unity feedback is given in Table 2. The margin at
 VCTRL = 0.9 V is the one judged (at least 60 deg), and the margins at the ends
 of the VCTRL range (0.45 and 1.45 V) are printed for the record.
 
-.. list-table:: Table 1. Buffer phase margin at the crossed corners (bench ``cp_buffer``, schematic)
+.. list-table:: Table 2. Buffer phase margin at the crossed corners (bench ``cp_buffer``, schematic)
    :header-rows: 1
 
    * - Corner
@@ -513,13 +622,13 @@ of the VCTRL range (0.45 and 1.45 V) are printed for the record.
 5.2 Bias generator and line delay
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The line delay against VCTRL through bias_gen is given in Table 2, at a 10 ps
+The line delay against VCTRL through bias_gen is given in Table 3, at a 10 ps
 step. The targets are a delay at VCTRL = VDD of at most 3.2 ns (0.8 T) at ss
 and 1.7 V, a delay at minimum bias of at least 5.0 ns (1.25 T) at every
 corner, and a lock VCTRL between 0.55 and 1.35 V. The rail time constants are
 read at the lock point.
 
-.. list-table:: Table 2. Line delay, lock point and bias rails (bench ``bias``, schematic)
+.. list-table:: Table 3. Line delay, lock point and bias rails (bench ``bias``, schematic)
    :header-rows: 1
 
    * - Corner
@@ -592,9 +701,9 @@ excess bias, with its STOP output loaded by one column_ctrl STOP input and
 3 fF of wire. Two photons 6 ns apart are followed by two photons 4 ns apart.
 The recharge time runs from the photon until the anode is back within 10 % of
 its swing above rest, and its target is under 6 ns. The results are given in
-Table 3.
+Table 4.
 
-.. list-table:: Table 3. Front-end delay, recharge and re-trigger (bench ``frontend``, schematic)
+.. list-table:: Table 4. Front-end delay, recharge and re-trigger (bench ``frontend``, schematic)
    :header-rows: 1
 
    * - Corner
@@ -660,10 +769,10 @@ slow. The second STOP came in every pair.
 ~~~~~~~~~~~~~~~~~~~
 
 The loop alone was run from LOOP_RST_N at the slowest rails (fast_hot_low) and
-at slow, at a 20 ps step. The results are given in Table 4, against settling
+at slow, at a 20 ps step. The results are given in Table 5, against settling
 within 300 ns, overshoot under 10 % and a static phase error of at most 15 ps.
 
-.. list-table:: Table 4. Loop settling from reset (bench ``loop``, schematic)
+.. list-table:: Table 5. Loop settling from reset (bench ``loop``, schematic)
    :header-rows: 1
 
    * - Corner

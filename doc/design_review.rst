@@ -235,9 +235,15 @@ README, each with the run that made it.
      - A resistor in series with the loop capacitor puts a zero on the rail
        pole, and the bias generator has no flat top up to VDD.
      - Block benches ``bias`` and ``loop`` outside CI: lock in 179 to
-       251 ns at typical, slow_cold and fast, but 24 % overshoot at fast
-       (listed in ``signoff/pending``). ``lock_ns`` and ``overshoot_pct`` of
-       the column bench's lock run at every corner in CI.
+       251 ns at typical, slow_cold and fast, but 24 % overshoot at fast,
+       with the first cell. With the widened cell the rails lag by 60 to
+       100 ns, and the loop deck with the weak mirror input and a 100 kOhm
+       zero resistor overshoots 8.5 % at typical and 39.7 % at fast and
+       settles within 300 ns only at slow_cold (design notes 3.15; listed
+       in ``signoff/pending``). ``lock_ns`` and ``overshoot_pct`` of the
+       column bench's lock run at every corner in CI: on commit 0d72b9c
+       lock in 317 and 265 ns at slow and slow_cold, none within 420 ns at
+       typical and fast (11.7 and 44.9 % overshoot).
    * - CR4
      - high
      - Lock was taken within ±25 ps of zero, so a static error above 25 ps

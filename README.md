@@ -36,64 +36,60 @@ voltages (VBN, VBP) reach the column. No figure is trimmed or calibrated.
 ## 1 Results
 
 The figures below come from the clean-clone run of `.ci/run` on commit
-c39e870, which ran `signoff run -j 4` on `signoff/tdc_column.toml` (benches
-`column`, `dnl` and `cp_buffer`, and the planted buffer fault) and, beside
-it, `signoff run -j 1` on `signoff/tdc_line.toml` (DRC, LVS and bench
-`line`). Both configurations take the column line and its bias mirror
-extracted from the drawn layout (capacitance only), with the starved cell
-widened for its drawn loads (design notes 3.13); every other block is the
-schematic. `signoff/tdc_column.toml` ended SIGNOFF OPEN, with every failed
-row in `signoff/pending`, and `signoff/tdc_line.toml` ended SIGNOFF PASS.
+0d72b9c, which ran `signoff run -j 4` on `signoff/tdc_column.toml` (benches
+`column`, `dnl` and `cp_buffer`, and the planted buffer fault) and, once the
+column benches had ended, `signoff run -j 4` on `signoff/tdc_line.toml`
+(DRC, LVS and bench `line`). Both configurations take the column line and
+its bias mirror extracted from the drawn layout (capacitance only), with the
+starved cell widened for its drawn loads (design notes 3.13) and the weak
+mirror input of design notes 3.15; every other block is the schematic.
+`signoff/tdc_line.toml` ended SIGNOFF PASS. `signoff/tdc_column.toml` ended
+SIGNOFF FAIL only because the pending row of the static phase error had
+nothing failing under it any more; that row is removed, and every other
+failed row was in `signoff/pending`.
 
 | Row | Limit | typical | slow | slow_cold | fast | Status |
 |---|---|---|---|---|---|---|
-| Whole column at typical, worst decode error (function_typical) | ≤ 1 LSB | 0.185 | | | | met |
-| Whole column, worst decode error | ≤ 1 LSB | 0.185 | 0.224 | 0.240 | 0.177 | met |
+| Whole column at typical, worst decode error (function_typical) | ≤ 1 LSB | 0.196 | | | | met |
+| Whole column, worst decode error | ≤ 1 LSB | 0.196 | 0.225 | 0.243 | 0.181 | met |
 | Whole column, events decoded of 32 | 32 | 32 | 32 | 32 | 32 | met |
 | Words with no STOP (project row) | 0 | 0 | 0 | 0 | 0 | met |
-| Column span, tap 0 to tap 32 | 3975 to 4025 ps | 4022.6 | 4104.3 | 4038.9 | 4011.4 | open |
-| DLL static phase error | ≤ 15 ps | 144.5 | 45.1 | 56.4 | 255.7 | open |
-| Lock from reset | ≤ 1000 ns | not in 420 ns | not in 420 ns | not in 420 ns | not in 420 ns | open |
-| Locked replica delay | 0.9 to 1.1 periods | 0.964 | 1.011 | 1.014 | 0.936 | met |
-| Power at 1 MS/s | ≤ 1.5 mW | 2.29 | | | | open |
-| DNL, 8 mismatch samples | ≤ 0.75 LSB | | 0.210 | | | met |
+| Column span, tap 0 to tap 32 | 3975 to 4025 ps | 4022.6 | 4822.9 | 4045.0 | 4022.3 | open |
+| DLL static phase error | ≤ 15 ps | 8.65 | 5.08 | 0.40 | 10.99 | met |
+| Lock from reset | ≤ 1000 ns | not in 420 ns | 317.4 | 265.4 | not in 420 ns | open |
+| Locked replica delay | 0.9 to 1.1 periods | 1.0022 | 0.9987 | 1.0001 | 1.0027 | met |
+| Power at 1 MS/s | ≤ 1.5 mW | 2.358 | | | | open |
+| DNL, 8 mismatch samples | ≤ 0.75 LSB | | 0.426 | | | met |
 | Missing codes, 8 mismatch samples | 0 | | 0 | | | met |
-| Buffer phase margin | ≥ 60 deg | 75.8 | 77.8 | 73.8 | 74.1 | met |
-| Drawn line DNL, 8 mismatch samples (tdc_line) | ≤ 0.75 LSB | | 0.028 | | | met |
+| Buffer phase margin | ≥ 60 deg | | | 73.8 | | met (73.8 to 77.8) |
+| Drawn line DNL, 8 mismatch samples (tdc_line) | ≤ 0.75 LSB | | 0.027 | | | met (0.018 to 0.027) |
 | Model span, controller bench and reset, flow | | | | | | not built |
 
-The widened cell brings the drawn line to one period at every corner, so
-the column converts everywhere: all 32 mid-bin events are decoded within
-0.24 LSB of their STOP times with the latency constant of 0.911 ns set on
-the drawn line, and no word is made without a STOP. The loop does not
-acquire well, though. From reset it rings at typical and fast (overshoot
-76 and 97 %) and creeps in at slow and slow_cold, so none of the four lock
-runs settles within its 420 ns, and the static phase error in the table is
-what is left at their end. The bias mirror that went with the widened cell
-puts lock on the steep part of the control curve below a long flat top
-(design notes 3.14). At slow and slow_cold the event runs start while the
-loop still settles (its error is -68 ps at the first STOP at slow_cold),
-which takes the worst span to 4104 and 4039 ps; the mean spans are 4016
-to 4022 ps. The replica of the widened cell runs every period and takes
-the power at typical to 2.29 mW, of which the loop is 2.14 mW.
+The column converts at every corner: all 32 mid-bin events are decoded
+within 0.243 LSB of their STOP times with the latency constant of 0.911 ns,
+and no word is made without a STOP. Of the back-to-back pair, the second
+STOP is not taken at slow and slow_cold, because the column is not ready
+again within one period there. With the weak mirror input and the
+100 kOhm zero resistor the loop now settles from reset at slow (317 ns)
+and slow_cold (265 ns), but at typical and fast it still rings at the end
+of its 420 ns lock run (overshoot 11.7 and 44.9 %), so no lock time is
+printed there; the static phase error in the table is the mean over the
+run's last 100 ns, which at typical and fast is taken while the loop still
+moves. The bias rails lag VCTRL by 60 to 100 ns (design notes 3.15).
 
-The dnl samples of that run settled the loop over 20 periods from
-VCTRL = 0.99 V and gave 0.014 to 0.210 LSB with no missing code. The
-commit after it runs them over 12 periods, so their figures will move (a
-nominal run of that deck at slow, outside CI, gave 0.237 LSB), and the column bench's coarse sampler run takes a 10 ps time step
-(front-end delay and sampler offset within 0.3 ps of the 5 ps run at
-typical and fast, scratch runs).
+The worst spans at slow and slow_cold are waves that the column's reset
+slowed after the capture edge; every other wave spans 4011.6 to 4022.6 ps
+at every corner (design notes 3.17). The DNL samples start the loop at
+VCTRL = 1.24 V and run 12 periods; their worst, 0.426 LSB, is the
+counter-boundary bin of a sample whose loop had not settled by the STOP
+(span 4056.6 ps), and the other seven give 0.032 to 0.274 LSB. Power at
+typical is 2.358 mW, of which the loop takes 2.203 mW and the replica line
+alone about 1.76 mW (design notes 3.16).
 
-The CI run took 7313 s, over CI's limit of 7200 s, with other runs of this
-work beside it on the machine for part of the time. It ran the drawn line's
-configuration beside the column's, so nine ngspice ran at once while the
-column benches did; the commit after it starts the drawn line's
-configuration only once the column benches have ended (on its own it took
-484 s with eight jobs). The column benches
-took 82 to 94 minutes each (the event run at fast alone 77 minutes, two
-ngspice of 3.1 and 1.8 GB a bench), and the eight dnl samples of about 15
-minutes came after them, four at a time. The commit after it should take
-about 105 minutes (design notes 4.7); that is an estimate, not a run.
+The CI run took 5575 s with nothing else on the machine. The four column
+benches took 66 to 75 minutes each (two ngspice a bench), and the eight dnl
+samples 8 to 10 minutes each, four at a time, beside the drawn line's
+configuration.
 
 ## 2 Operation
 
@@ -127,7 +123,7 @@ pulls the loop capacitor to VDD (minimum delay). Its release is synchronised
 on the falling reference edge, and the detector then drops its first
 reference edge, so the loop can only climb to one period. A current-steering
 pump whose switch pairs make before they break charges a 0.5 pF MIM
-capacitor through a 50 kOhm zero resistor, with a 100 fF MIM from VCTRL to
+capacitor through a 100 kOhm zero resistor, with a 100 fF MIM from VCTRL to
 VSS against the pulse spikes and a unity-gain buffer holding the dump node
 at VCTRL.
 
@@ -153,13 +149,14 @@ The pins of `tdc_top`, the loop with one column, are listed below.
 ### 2.2 Reset and lock
 
 With CLK running, LOOP_RST_N is held low for at least 8 ns, which brings the
-replica to its minimum delay (0.60 to 0.86 periods over the corners on the
+replica to its minimum delay (0.58 to 0.91 periods over the corners on the
 drawn line with the widened cell). After its release the loop is meant to
 settle within ±0.1 LSB of its final phase error in 300 ns. It did so in
 205 to 277 ns on the schematic line (CI run on commit 335c516) and in 197
-and 225 ns at typical and fast on the first drawn cell (CI run on 8c7051d);
-with the widened cell it did not settle within 420 ns at any corner (CI
-run on c39e870, design notes 3.14). RST_N clears
+and 225 ns at typical and fast on the first drawn cell (CI run on 8c7051d).
+With the widened cell and the weak mirror input it settles in 317 and
+265 ns at slow and slow_cold and not within 420 ns at typical and fast
+(CI run on 0d72b9c, design notes 3.15). RST_N clears
 the launch and ready state, holds the parity at 0 and the line in reset, and
 keeps the clock gate open, so the samplers clear. Conversions are valid once
 the loop has settled. RST_N can be pulsed at any time without moving the
@@ -193,7 +190,7 @@ first.
 | Command | What it does |
 |---|---|
 | `make test` | runs the measurement code's tests (pytest), in seconds |
-| `make typical` | builds the netlists and runs the whole column at the typical corner; about 85 minutes, figures print when it ends, and a missed row ends it with an error |
+| `make typical` | builds the netlists and runs the whole column at the typical corner; about 70 minutes, figures print when it ends, and a missed row ends it with an error |
 
 `make layout` draws tdc_line and bias_gen into `build/layout/tdc_line.gds`
 with `$PYTHON_EXE`, the Python that has the klayout module, and `make
