@@ -71,7 +71,7 @@ crossed corners with ``make block BENCH=name`` (``pump``, ``bias``, ``loop``,
 
 1.9 Reset to the pump's PMOS diode
    To skip the flat top, the reset switch was moved from VDD to the pump's
-   PMOS diode node, taken to sit one |Vgs| below VDD near 1.1 V. That node
+   PMOS diode node, taken to sit one gate-source voltage below VDD near 1.1 V. That node
    sits at 0.68 V at typical, because the long PMOS runs in weak inversion
    with a threshold near 1 V, so the loop started slower than one period and
    rang. The reset is back at VDD.
