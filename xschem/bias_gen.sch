@@ -31,7 +31,7 @@ C {lab_pin.sym} 20 -150 0 0 {name=l6 lab=VBP}
 C {lab_pin.sym} 20 -120 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} 20 -90 0 0 {name=l8 lab=DEGEN}
 T {VCTRL input, W/L 2.7. Weak, so lock sits at
-0.9 to 1.25 V, where the delay still moves
+0.87 to 1.25 V, where the delay still moves
 with VCTRL. At W/L 4 lock fell to 0.77 V at
 fast, on the steep part of the delay curve
 below a flat top, and the loop rang from reset} 60 -150 0 0 0.2 0.2 {}

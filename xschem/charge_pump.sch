@@ -131,7 +131,7 @@ C {lab_pin.sym} 800 -710 0 0 {name=l60 lab=VCTRL}
 C {lab_pin.sym} 780 -680 0 0 {name=l61 lab=VSS}
 T {about 100 kOhm; R C of about 50 ns puts a
 zero on the lag of the bias rails, which is
-50 to 100 ns with the widened cell. At
+60 to 100 ns with the widened cell. At
 150 kOhm the loop held a limit cycle at fast} 840 -700 0 0 0.2 0.2 {}
 C {lab_pin.sym} 660 -570 0 0 {name=l57 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -600 0 0 {name=CV W=7 L=7 MF=1 model=cap_mim_m3_1 spiceprefix=X}

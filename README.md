@@ -86,7 +86,10 @@ counter-boundary bin of a sample whose loop had not settled by the STOP
 typical is 2.358 mW, of which the loop takes 2.203 mW and the replica line
 alone about 1.76 mW (design notes 3.16).
 
-The CI run took 5575 s with nothing else on the machine. The four column
+The CI run took 5575 s with nothing else on the machine. It ran from a
+clean clone with no `../shared` beside it, so signoff's lock check had
+nothing to compare (N/A); `signoff lock` against the locked files passes
+on the final commit. The four column
 benches took 66 to 75 minutes each (two ngspice a bench), and the eight dnl
 samples 8 to 10 minutes each, four at a time, beside the drawn line's
 configuration.
@@ -149,8 +152,8 @@ The pins of `tdc_top`, the loop with one column, are listed below.
 ### 2.2 Reset and lock
 
 With CLK running, LOOP_RST_N is held low for at least 8 ns, which brings the
-replica to its minimum delay (0.58 to 0.91 periods over the corners on the
-drawn line with the widened cell). After its release the loop is meant to
+replica to its minimum delay (0.63 to 0.91 periods over the corners, lock
+runs of the CI run on 0d72b9c, extracted line). After its release the loop is meant to
 settle within ±0.1 LSB of its final phase error in 300 ns. It did so in
 205 to 277 ns on the schematic line (CI run on commit 335c516) and in 197
 and 225 ns at typical and fast on the first drawn cell (CI run on 8c7051d).
