@@ -26,11 +26,11 @@ CLOCK_START = 2e-9          # first rising clock edge starts here
 RELEASE = 10e-9             # LOOP_RST_N (lock run) and RST_N released
 STEP = 20e-12               # print step, which also caps ngspice's step
 
-LOCK_RUN = 420e-9           # settling target 300 ns plus the 100 ns window
+LOCK_RUN = 650e-9           # settling target 550 ns plus the 100 ns window
 SETTLE_WINDOW = 100e-9
 LOCK_BAND = 0.1 * LSB
 
-FIRST_EVENT_CYCLE = 20      # 80 ns into the event run
+FIRST_EVENT_CYCLE = 24      # 96 ns into the event run
 EVENTS = 32
 PAIR_CODES = (28, 4)        # back to back on consecutive edges, 7 ns apart
 IDLE_CYCLES = 8             # after the pair: four quiet cycles for the idle power
@@ -45,6 +45,7 @@ SOURCE_OHMS = 50            # clock and reset sources
 VBD = 10.0                  # SPAD breakdown in the bench model
 SWEEP_VCTRL = np.array([0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.4, 1.8])
 DELAY_RUN = 10e-9           # delays past about 8 ns read as no edge
+RESET_BEGINS = 0.1          # share of VDD at which the column's reset has begun
 
 CORNER = os.environ.get("SIGNOFF_CORNER", "typical")
 VDD = float(os.environ.get("SIGNOFF_VDD", "1.8"))
@@ -177,12 +178,14 @@ def top_deck(title, photons, loop_reset, column_reset, end, saves, initial=(), c
 
 
 LOOP_SAVES = ["v(clk)", f"v({LOOP}.mon_in)", f"v({LOOP}.mon_out)", f"v({LOOP}.vctrl)"]
+COLUMN_RAILS = ["v(xtop.vbn)", "v(xtop.vbp)"]
 
 
 def lock_deck():
     """From LOOP_RST_N with no STOP, until settled and 100 ns more."""
     reset = [(0.0, 0.0), (RELEASE, 0.0), (RELEASE + EDGE, VDD)]
-    return top_deck("lock run from reset", [], reset, reset, RELEASE + LOCK_RUN, LOOP_SAVES, column=idle_column())
+    return top_deck("lock run from reset", [], reset, reset, RELEASE + LOCK_RUN, LOOP_SAVES + COLUMN_RAILS,
+                    column=idle_column())
 
 
 def event_deck(photons, vctrl):
@@ -191,6 +194,7 @@ def event_deck(photons, vctrl):
     column_reset = [(0.0, 0.0), (RELEASE, 0.0), (RELEASE + EDGE, VDD)]
     saves = LOOP_SAVES + [
         f"v({COLUMN}.stop)", f"v({COLUMN}.xline.tap0)", f"v({COLUMN}.xline.tap32)", f"v({COLUMN}.xline.ck0)",
+        f"v({COLUMN}.reset)",
         "v(par_q)", "i(vloop)", "i(vclk)", "i(vcol)", "i(vfe)"]
     saves += [f"v(tap_q{index})" for index in range(33)]
     saves += [f"v(cnt_q{index})" for index in range(8)]
@@ -212,7 +216,7 @@ def delay_deck():
              "", ".option klu bypass=1", ".control", "set num_threads=1"]
     for index, vctrl in enumerate(SWEEP_VCTRL):
         lines += [f"alter vctrl dc={vctrl}", f"tran {STEP:.3e} {DELAY_RUN:.3e}",
-                  f"write delay{index}.raw v(xline.tap0) v(xline.tap32)"]
+                  f"write delay{index}.raw v(xline.tap0) v(xline.tap32) v(vbn) v(vbp)"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -287,7 +291,7 @@ def simulate(name, text):
 # Characterisation
 # -----------------------------------------------------------------------------
 def line_delays():
-    """VCTRL and line delay of each point of the sweep; NaN where tap 32 never rose."""
+    """VCTRL, line delay, VBN and VBP of each point of the sweep; NaN where tap 32 never rose."""
     points = []
     for index, vctrl in enumerate(SWEEP_VCTRL):
         vectors = raw.read(FOLDER / f"delay{index}.raw")
@@ -295,7 +299,8 @@ def line_delays():
         end = rising(vectors, "v(xline.tap32)")
         if start.size != 1:
             raise MeasureError(f"tap 0 of the delay sweep did not rise once at VCTRL {vctrl} V")
-        points.append((vctrl, end[0] - start[0] if end.size else np.nan))
+        rails = [measure.level_at(vectors["time"], vectors[name], start[0] - 0.1e-9)[0] for name in ("v(vbn)", "v(vbp)")]
+        points.append((vctrl, end[0] - start[0] if end.size else np.nan, *rails))
     return np.array(points)
 
 
@@ -374,6 +379,8 @@ def lock_figures(vectors):
     window = starts >= end - SETTLE_WINDOW
     vctrl = np.mean(measure.level_at(vectors["time"], vectors[f"v({LOOP}.vctrl)"], starts[window]))
     first = replica_delays(vectors, RELEASE, RELEASE + 3 * PERIOD)[0]
+    release = measure.level_at(vectors["time"], vectors[f"v({LOOP}.vctrl)"], RELEASE + EDGE / 2)[0]
+    yield "vctrl_release_v", f"{release:.4f}"
     yield "vctrl_lock_v", f"{vctrl:.4f}"
     yield "start_periods", f"{first / PERIOD:.4f}"
     yield "phase_error_ps", f"{abs(settled) * 1e12:.2f}"
@@ -388,6 +395,29 @@ def lock_figures(vectors):
         yield "lock_ns", f"{lock * 1e9:.2f}"
     else:
         yield "lock_not_seen_in_ns", f"{lock * 1e9:.2f}"
+
+
+def rail_figures(vectors, points):
+    """Settling of the column's own VBN and VBP in the lock run.
+
+    Each rail is sampled at every launch and scaled by the line's delay slope
+    against that rail at one period (from the delay sweep, with the other
+    rail moving as bias_gen moves it), so it is judged in the same 0.1 LSB
+    band about its settled value as the replica's phase error.
+    """
+    end = vectors["time"][-1]
+    starts, _ = loop_cycles(vectors, RELEASE)
+    settled_at = []
+    for name, column_index in (("vbn", 2), ("vbp", 3)):
+        slope = measure.delay_slope(points[:, column_index], points[:, 1], PERIOD)
+        levels = measure.level_at(vectors["time"], vectors[f"v(xtop.{name})"], starts)
+        _, settling, reached = measure.settled_lock(starts, slope * levels, LOCK_BAND, SETTLE_WINDOW, RELEASE, end)
+        yield f"column_{name}_band_mv", f"{LOCK_BAND / abs(slope) * 1e3:.3f}"
+        settled_at.append(settling if reached else None)
+    if None in settled_at:
+        yield "column_rails_not_settled_in_ns", f"{(end - RELEASE) * 1e9:.2f}"
+    else:
+        yield "column_rails_settled_ns", f"{max(settled_at) * 1e9:.2f}"
 
 
 def activity_figures(vectors, first_stop):
@@ -437,6 +467,7 @@ def event_figures(vectors, offset):
     stop_times = rising(vectors, f"v({COLUMN}.stop)")
     tap0 = rising(vectors, f"v({COLUMN}.xline.tap0)")
     tap32 = rising(vectors, f"v({COLUMN}.xline.tap32)")
+    resets = rising(vectors, f"v({COLUMN}.reset)", RESET_BEGINS * VDD)
     pin = rising(vectors, f"v({COLUMN}.xline.ck0)")
     clock_pin = rising(vectors, "v(clk)")
     edges = clock_pin[clock_pin > RELEASE + 2 * PERIOD]
@@ -461,26 +492,28 @@ def event_figures(vectors, offset):
 
     mid_bin = [edge for edge, _ in events if any(abs(edge - clock_edge(cycle)) < PERIOD / 4 for cycle in spaced)]
     pair_taken = [edge for edge, _ in events if any(abs(edge - clock_edge(cycle)) < PERIOD / 4 for cycle in pair)]
-    spans = [after[0] - launch for launch in tap0
-             if (after := tap32[(tap32 > launch) & (tap32 < launch + 1.25 * PERIOD)]).size]
+    # a wave still in flight when the reset begins is slowed by it, which
+    # leaves the captured word alone but not the span
+    spans, late = measure.unperturbed_spans(tap0, tap32, resets, 1.25 * PERIOD)
     yield "stops_seen", stop_times.size
     yield "undecided_samples", undecided
     yield "decoded_events", len(mid_bin)
     yield "pair_events", len(pair_taken)
     yield "missed_stops", missed
     yield "spurious_events", spurious
-    if spans:
+    yield "spans_measured", spans.size
+    yield "spans_after_reset", late
+    if spans.size:
         yield "span_ps", f"{measure.worst_span(spans, PERIOD) * 1e12:.1f}"
         yield "span_mean_ps", f"{np.mean(spans) * 1e12:.1f}"
-        yield "spans_measured", len(spans)
     if tap_errors:
         yield "tap0_decode_error_lsb", f"{max(tap_errors):.3f}"
     if errors.size == 0:
         raise MeasureError("no event was decoded")
     yield "decode_error_lsb", f"{errors.max():.3f}"
     yield "decode_error_mean_lsb", f"{errors.mean():.3f}"
-    if not spans:
-        raise MeasureError("no event let tap 32 rise before the reset")
+    if not spans.size:
+        raise MeasureError("no wave reached tap 32 before its reset began")
 
 
 def power_figures(vectors):
@@ -502,7 +535,7 @@ def characterise():
     """Near-lock VCTRL, front-end delay and sampler offset."""
     finish(start("delay", delay_deck()))
     points = line_delays()
-    for vctrl, delay in points[np.isfinite(points[:, 1])]:
+    for vctrl, delay, *_ in points[np.isfinite(points[:, 1])]:
         print(f"line_delay_ps_at_{vctrl * 1000:.0f}mv = {delay * 1e12:.1f}")
     print(f"line_delay_points_beyond_run = {np.count_nonzero(~np.isfinite(points[:, 1]))}")
     vctrl = measure.control_for_delay(points[:, 0], points[:, 1], PERIOD)
@@ -517,7 +550,7 @@ def characterise():
         print(f"sampler_offset_ps = {offset * 1e12:.1f}", flush=True)
     except MeasureError as error:
         trouble = f"sampler: {error}"
-    return vctrl, front, offset, trouble
+    return points, vctrl, front, offset, trouble
 
 
 def main():
@@ -529,9 +562,9 @@ def main():
 
     # events from near lock, while the lock run goes on. Where no control
     # voltage gives one period, the lock run still ends and prints.
-    event_run, offset, targets = None, None, []
+    event_run, offset, targets, points = None, None, [], None
     try:
-        vctrl, front, offset, trouble = characterise()
+        points, vctrl, front, offset, trouble = characterise()
         if trouble:
             figures.failures.append(trouble)
         spaced, pair = event_cycles()
@@ -557,7 +590,10 @@ def main():
         figures.group("events", lambda: event_figures(events, offset))
         figures.group("activity", lambda: activity_figures(events, min(targets)))
         figures.group("power", lambda: power_figures(events))
-    figures.group("loop", lambda: lock_figures(raw.read(FOLDER / "lock.raw")))
+    lock = raw.read(FOLDER / "lock.raw")
+    figures.group("loop", lambda: lock_figures(lock))
+    if points is not None:
+        figures.group("rails", lambda: rail_figures(lock, points))
     if figures.failures:
         raise MeasureError("; ".join(figures.failures))
 

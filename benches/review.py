@@ -451,15 +451,15 @@ def window_figures(tag, offset, first_stop):
 
 
 def sampler_offset(vctrl, step):
-    """Sampler decision offset with the characterisation deck run at a given step."""
-    text = column.sampler_deck(vctrl)
+    """Sampler decision offset and front-end delay with the characterisation decks run at one step."""
     tag = f"{step * 1e12:.0f}ps"
-    coarse = column.simulate(f"char_{tag}", patched(text, ".tran 5p ", f".tran {step:.3e} {column.CHAR_CLOCK + 2e-9:.6e}")
-                             .replace("write char.raw", f"write char_{tag}.raw"))
+
+    def run(text):
+        return column.simulate(f"char_{tag}", text.replace("write char.raw", f"write char_{tag}.raw"))
+
+    coarse = run(column.sampler_deck(vctrl, resolution=step))
     centre = column.launch_for_flip(coarse, 30e-12)
-    text = column.sampler_deck(vctrl, centre, 2e-12)
-    fine = column.simulate(f"char_{tag}", patched(text, ".tran 5p ", f".tran {step:.3e} {column.CHAR_CLOCK + 2e-9:.6e}")
-                           .replace("write char.raw", f"write char_{tag}.raw"))
+    fine = run(column.sampler_deck(vctrl, centre, 2e-12, step))
     return column.decision_offset(fine), column.front_end_delay(coarse)
 
 

@@ -77,6 +77,59 @@ def worst_span(spans, target):
     return spans[np.argmax(np.abs(spans - target))]
 
 
+def unperturbed_spans(launches, arrivals, resets, longest):
+    """Spans of the waves that reach the line's end before the next reset begins.
+
+    launches: tap 0 crossings; arrivals: tap 32 crossings; resets: times at
+    which the line's reset begins. A launch takes the first arrival after it
+    within 'longest', and counts only when that arrival comes before the
+    first reset that begins after the launch. Returns the spans kept and the
+    number of waves that arrived once their reset had begun.
+    """
+    launches, arrivals, resets = (np.asarray(times, dtype=float) for times in (launches, arrivals, resets))
+    if not all(times.ndim == 1 and np.all(np.isfinite(times)) for times in (launches, arrivals, resets)):
+        raise MeasureError("launch, arrival and reset times must be lists of numbers")
+    if not longest > 0:
+        raise MeasureError("the longest span must be positive")
+    spans, late = [], 0
+    for launch in launches:
+        arrival = arrivals[(arrivals > launch) & (arrivals < launch + longest)]
+        if arrival.size == 0:
+            continue
+        reset = resets[resets > launch]
+        if reset.size and arrival[0] >= reset[0]:
+            late += 1
+            continue
+        spans.append(arrival[0] - launch)
+    return np.asarray(spans), late
+
+
+def delay_slope(levels, delays, target):
+    """Slope of a line's delay against a bias level where the delay equals target.
+
+    The levels and delays come from a sweep. Points with no delay (NaN) are
+    left out; the rest must move steadily in both, and target must lie
+    between two of them, whose secant gives the slope.
+    """
+    levels = np.asarray(levels, dtype=float)
+    delays = np.asarray(delays, dtype=float)
+    if levels.ndim != 1 or levels.shape != delays.shape or not np.all(np.isfinite(levels)):
+        raise MeasureError("bias levels and delays must pair up")
+    known = np.isfinite(delays)
+    levels, delays = levels[known], delays[known]
+    if levels.size < 2:
+        raise MeasureError("two or more delays are needed for a slope")
+    steps = np.diff(levels)
+    changes = np.diff(delays)
+    if not (np.all(steps > 0) or np.all(steps < 0)) or not (np.all(changes > 0) or np.all(changes < 0)):
+        raise MeasureError("the sweep does not move steadily in level and delay")
+    inside = np.nonzero((delays[:-1] - target) * (delays[1:] - target) <= 0)[0]
+    if inside.size == 0:
+        raise MeasureError(f"the target delay lies outside {delays.min():.4g} to {delays.max():.4g}")
+    index = inside[0]
+    return float(changes[index] / steps[index])
+
+
 def bin_widths(tap_times, period):
     """Widths of the 32 codes of one period, the counter-boundary bin last.
 

@@ -246,3 +246,60 @@ def test_decision_lead_refuses_a_backwards_or_repeated_flip():
         measure.decision_lead(leads[:3], np.array([False, True, True, True]))
     with pytest.raises(MeasureError):
         measure.decision_lead([10.0, np.nan, 50.0, 70.0], np.array([False, False, True, True]))
+
+
+# -----------------------------------------------------------------------------
+# Spans before the reset, delay slope against a bias rail
+# -----------------------------------------------------------------------------
+def test_unperturbed_spans_keep_waves_ahead_of_their_reset():
+    launches = [0.0, 8000.0, 16000.0]
+    arrivals = [4010.0, 12020.0, 20300.0]
+    resets = [4500.0, 12010.0, 20100.0]
+    spans, late = measure.unperturbed_spans(launches, arrivals, resets, 5000.0)
+    assert spans == pytest.approx([4010.0])
+    assert late == 2
+
+
+def test_unperturbed_spans_ignore_a_reset_before_the_launch():
+    spans, late = measure.unperturbed_spans([1000.0], [5020.0], [900.0], 5000.0)
+    assert spans == pytest.approx([4020.0])
+    assert late == 0
+
+
+def test_unperturbed_spans_skip_a_wave_that_never_arrives():
+    spans, late = measure.unperturbed_spans([0.0, 8000.0], [12000.0], [], 5000.0)
+    assert spans == pytest.approx([4000.0])
+    assert late == 0
+
+
+def test_unperturbed_spans_reject_garbled_times():
+    with pytest.raises(MeasureError):
+        measure.unperturbed_spans([0.0, np.nan], [4000.0], [], 5000.0)
+    with pytest.raises(MeasureError):
+        measure.unperturbed_spans([0.0], [4000.0], [], 0.0)
+
+
+def test_delay_slope_of_a_linear_sweep_in_either_direction():
+    levels = np.array([0.4, 0.5, 0.6, 0.7])
+    delays = 6000.0 - 4000.0 * levels
+    assert measure.delay_slope(levels, delays, 4000.0) == pytest.approx(-4000.0)
+    assert measure.delay_slope(levels[::-1], delays[::-1], 4000.0) == pytest.approx(-4000.0)
+    assert measure.delay_slope(levels, 2000.0 + 4000.0 * levels, 4000.0) == pytest.approx(4000.0)
+
+
+def test_delay_slope_takes_the_bracketing_pair():
+    levels = [0.4, 0.5, 0.6, 0.7]
+    delays = [5200.0, 4400.0, 3900.0, 3700.0]
+    assert measure.delay_slope(levels, delays, 4000.0) == pytest.approx(-5000.0)
+    assert measure.delay_slope(levels, [np.nan, 4400.0, 3900.0, 3700.0], 3800.0) == pytest.approx(-2000.0)
+
+
+def test_delay_slope_rejects_a_bad_sweep():
+    with pytest.raises(MeasureError):
+        measure.delay_slope([0.4, 0.5], [4400.0, 3900.0], 5000.0)
+    with pytest.raises(MeasureError):
+        measure.delay_slope([0.4, 0.5, 0.6], [4400.0, 3900.0, 4100.0], 4000.0)
+    with pytest.raises(MeasureError):
+        measure.delay_slope([0.4, 0.5], [4400.0], 4000.0)
+    with pytest.raises(MeasureError):
+        measure.delay_slope([0.4, 0.5], [np.nan, 4000.0], 4000.0)
