@@ -184,8 +184,13 @@ COLUMN_RAILS = ["v(xtop.vbn)", "v(xtop.vbp)"]
 def lock_deck():
     """From LOOP_RST_N with no STOP, until settled and 100 ns more."""
     reset = [(0.0, 0.0), (RELEASE, 0.0), (RELEASE + EDGE, VDD)]
+
+    # The filter starts where a reset of 120 ns leaves it (bench reset). The
+    # operating point alone left VCTRL at 0.8 V at fast, which a 10 ns reset
+    # cannot lift through the zero resistor.
+    initial = [f".ic v({LOOP}.vctrl)={VDD} v({LOOP}.xpump.vz)={VDD}"]
     return top_deck("lock run from reset", [], reset, reset, RELEASE + LOCK_RUN, LOOP_SAVES + COLUMN_RAILS,
-                    column=idle_column())
+                    initial, column=idle_column())
 
 
 def event_deck(photons, vctrl):

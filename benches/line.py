@@ -179,8 +179,14 @@ def sweep_span(vectors, level):
 # -----------------------------------------------------------------------------
 # Bias search
 # -----------------------------------------------------------------------------
-def next_control(points, target):
-    """VCTRL for the target span from the two points that bracket it most closely."""
+def next_control(points, target, steps=()):
+    """VCTRL for the target span from the two points that bracket it most closely.
+
+    With two judged steps, the secant through them is taken instead while it
+    stays inside the bracket. The sweep's spans are of the first launch, a
+    few picoseconds apart from the judged one, so a bracket held at a sweep
+    point creeps up on the target where the curve bends near its flat top.
+    """
     slower = [(vctrl, span) for vctrl, span in points if np.isfinite(span) and span > target]
     faster = [(vctrl, span) for vctrl, span in points if np.isfinite(span) and span < target]
     if not slower or not faster:
@@ -189,6 +195,13 @@ def next_control(points, target):
     below, above = max(slower), min(faster)
     if not below[0] < above[0]:
         raise MeasureError("the line does not speed up as VCTRL rises")
+    if len(steps) >= 2:
+        (first, first_span), (last, last_span) = steps[-2:]
+        change = 1.0 / last_span - 1.0 / first_span
+        if change != 0 and last != first:
+            vctrl = last + (1.0 / target - 1.0 / last_span) * (last - first) / change
+            if below[0] < vctrl < above[0]:
+                return vctrl
     return measure.control_for_delay([below[0], above[0]], [below[1], above[1]], target)
 
 
@@ -247,7 +260,7 @@ def search(sweep_spans, step_span, sweep, target=PERIOD, tolerance=SPAN_TOLERANC
         points.append((vctrl, span))
         if abs(span - target) <= tolerance:
             return vctrl, span, step, points
-        vctrl = next_control(points, target)
+        vctrl = next_control(points, target, points[len(points) - step:])
     raise MeasureError(f"the span search did not come within {tolerance * 1e12:.1f} ps in {steps} steps "
                        f"(last {points[-1][1] * 1e12:.2f} ps at {points[-1][0]:.5f} V)")
 

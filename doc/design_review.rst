@@ -381,3 +381,82 @@ cases below.
      - The pre-delay cells and the drive dummy are on RESET.
      - Block bench ``ctrl``; the event run's back-to-back pair at every
        corner in CI.
+
+5 Findings of the review of revision 3
+--------------------------------------
+
+Revision 3 of the loop (replica launched on alternate edges, a reference
+head of its own, the column's latency cells as a leaf in front of its line)
+was read against the specification and the design as built, by hand
+calculation only. Its findings are given below. Revision 3 is not built
+yet, so the status column says which parts of each fix are in the design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 6 34 27 28
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, and status
+   * - RR1
+     - high
+     - A reference path of gate, driver and drive dummy against a replica
+       head of gate, driver, one starved cell and drive dummy locks tap 0
+       to tap 32 to one period less one cell, a span of about 3875 to
+       3900 ps. A copy without the head's drawn wiring runs about 28 ps a
+       cell fast, separate gates, drivers and cells add a random offset of
+       sigma 5 to 9 ps, and a second launch port into the drive dummy's
+       input puts two drivers on one net.
+     - The reference head is drawn in the line's array element for
+       element (gate, driver copy with its load, one starved cell loaded
+       as a tap, drive dummy with tap 0's loads and a monitor). The
+       column's six latency cells become a leaf of their own. The phase
+       error is still read between the replica's own tap 0 and tap 32, and
+       the head offset is a line of the error budget.
+     - Lock run at every corner (``phase_error_ps``); a block bench of the
+       head offset over 8 samples at slow. Not built yet.
+   * - RR2
+     - high
+     - One head for both edges, with cells 1 to 32 held in reset on odd
+       cycles, takes 1.23 mW in the replica, and its reset must land in a
+       window of 0 to 100 ps that the ratioed reset cannot keep.
+     - Not adopted.
+     - None needed.
+   * - RR3
+     - high
+     - Falling-wave devices at 0.4 of their strength widen the replica's
+       pulse to about 8.7 ns at lock with alternate launches, so tap 32
+       never falls. A 15 ns rail needs 1.6 to 3.3 times bias_gen's current,
+       and a 10 kOhm column resistor leaves the replica's rail a part of
+       117 to 151 ns that carries 40 to 58 % of each step.
+     - Falling-wave devices no weaker than about 0.6 of their strength; the
+       rail target set against the loop's new crossover (about 2 MHz); any
+       column resistor sized with the two-node network and its slow share
+       stated.
+     - Loop block bench from reset at every corner; bench ``ctrl`` for the
+       column's clearing. The lock run prints when the column's own rails
+       settle (``column_rails_settled_ns``), in CI. No cell or rail change
+       is made yet.
+   * - RR4
+     - medium
+     - Alternate-edge updates halve the pump-limited walk across the flat
+       top at slow (about 490 ns to lock at slow, 430 ns at slow_cold). A
+       column behind a series resistor still sits 0.6 to 1.0 LSB off when
+       the replica locks. A lock run to 1100 ns would cost 92 to 114
+       minutes of CI.
+     - Pump current unchanged, raised only until the first UP pulse; the
+       lock run ends 650 ns after release; lock also judged on the column's
+       rails.
+     - Lock run at every corner (``lock_ns``, ``column_rails_settled_ns``),
+       in CI, with the 650 ns run in the design now. The pump boost is not
+       built.
+   * - RR5
+     - medium
+     - The planted layout fault added 23 fF to tap 16. On the widened cell
+       that is a DNL of about 0.35 to 0.56 LSB, under the 0.75 LSB limit,
+       so line_dnl would not fail and the fault would read as not caught.
+     - A longer detour, confirmed by one line run at slow before it is
+       scheduled.
+     - Fault entry in ``signoff/tdc_line.toml``, in CI.

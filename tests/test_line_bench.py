@@ -151,6 +151,33 @@ def test_next_control_needs_a_bracket():
         line.next_control([(1.0, 4.5e-9), (1.2, 3.5e-9), (1.3, 4.2e-9)], PERIOD)
 
 
+def flat_top_span(vctrl):
+    """A line whose speed levels off towards VDD, as the drawn line's does at slow."""
+    return 1.0 / (0.2625e9 * np.tanh(max(vctrl - 0.4, 0.0) / 0.45) + 1e-3)
+
+
+def test_next_control_takes_the_secant_of_the_steps_inside_the_bracket():
+    points = [(1.0, 4.4e-9), (1.8, 3.8e-9), (1.30, 3.95e-9), (1.26, 3.98e-9)]
+    secant = 1.26 + (1.0 / PERIOD - 1.0 / 3.98e-9) * (1.26 - 1.30) / (1.0 / 3.98e-9 - 1.0 / 3.95e-9)
+    assert line.next_control(points, PERIOD, points[2:]) == pytest.approx(secant, rel=1e-9)
+    bracket = line.next_control(points, PERIOD)
+    assert bracket > 1.0 and abs(bracket - secant) > 1e-3
+
+
+def test_next_control_keeps_the_bracket_when_the_secant_leaves_it():
+    points = [(1.0, 4.4e-9), (1.8, 3.8e-9), (1.30, 3.99e-9), (1.26, 3.98e-9)]
+    assert line.next_control(points, PERIOD, points[2:]) == pytest.approx(line.next_control(points, PERIOD))
+
+
+def test_search_converges_when_the_judged_launch_reads_apart_from_the_sweep():
+    for offset in (-20e-12, 10e-12):
+        def judged(vctrl):
+            return flat_top_span(vctrl) + offset
+        vctrl, span, steps, _ = line.search(sweep_of(flat_top_span), judged, SWEEP)
+        assert abs(span - PERIOD) <= line.SPAN_TOLERANCE
+        assert steps <= 3
+
+
 def test_search_finds_the_one_period_control():
     vctrl, span, steps, points = line.search(sweep_of(concave_span), concave_span, SWEEP)
     assert 1.0 < ROOT < 1.2
