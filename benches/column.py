@@ -33,7 +33,12 @@ LOCK_BAND = 0.1 * LSB
 FIRST_EVENT_CYCLE = 24      # 96 ns into the event run
 EVENTS = 32
 PAIR_CODES = (28, 4)        # back to back on consecutive edges, 7 ns apart
-IDLE_CYCLES = 8             # after the pair: four quiet cycles for the idle power
+IDLE_CYCLES = 8             # after the last event: four quiet cycles for the idle power
+
+# The column's reset begins about 0.6 ns after the capture edge at typical,
+# so only waves launched at codes 27 to 31 reach tap 32 ahead of it. These
+# four more events after the pair give the span eight waves or more.
+SPAN_CODES = (31, 30, 29, 28)
 EVENT_RATE = 1e6
 
 # Conversion latency: STOP pin to the equivalent clock-pin instant, one
@@ -76,9 +81,27 @@ def stop_target(cycle, fine):
     return clock_edge(cycle) - LATENCY - (fine + 0.5) * LSB
 
 
-def event_run_end():
+def span_cycles():
+    """Capture edge of each event that adds a span, every other cycle after the pair."""
     _, pair = event_cycles()
-    return clock_edge(pair[-1] + IDLE_CYCLES) + PERIOD / 2
+    return [pair[-1] + 2 * (index + 1) for index in range(len(SPAN_CODES))]
+
+
+def last_event_cycle():
+    return (span_cycles() or event_cycles()[1])[-1]
+
+
+def event_targets():
+    """STOP pin times of every event: the mid-bin sweep, the pair, the span events."""
+    spaced, pair = event_cycles()
+    targets = [stop_target(cycle, fine) for fine, cycle in enumerate(spaced)]
+    targets += [stop_target(cycle, fine) for cycle, fine in zip(pair, PAIR_CODES)]
+    targets += [stop_target(cycle, fine) for cycle, fine in zip(span_cycles(), SPAN_CODES)]
+    return targets
+
+
+def event_run_end():
+    return clock_edge(last_event_cycle() + IDLE_CYCLES) + PERIOD / 2
 
 
 # -----------------------------------------------------------------------------
@@ -427,11 +450,11 @@ def rail_figures(vectors, points):
 
 def activity_figures(vectors, first_stop):
     """The replica's error before, during and after the column's events (shared bias rails)."""
-    spaced, pair = event_cycles()
+    spaced, _ = event_cycles()
     starts, errors = loop_cycles(vectors, RELEASE)
     before = (starts > first_stop - 10 * PERIOD) & (starts < first_stop - PERIOD)
     during = (starts > clock_edge(spaced[0])) & (starts < clock_edge(spaced[-1]))
-    after = starts > clock_edge(pair[-1] + 2)
+    after = starts > clock_edge(last_event_cycle() + 2)
     if min(np.count_nonzero(before), np.count_nonzero(during), np.count_nonzero(after)) < 4:
         raise MeasureError("too few loop cycles before, during or after the events")
     quiet = np.mean(errors[before])
@@ -497,6 +520,8 @@ def event_figures(vectors, offset):
 
     mid_bin = [edge for edge, _ in events if any(abs(edge - clock_edge(cycle)) < PERIOD / 4 for cycle in spaced)]
     pair_taken = [edge for edge, _ in events if any(abs(edge - clock_edge(cycle)) < PERIOD / 4 for cycle in pair)]
+    span_taken = [edge for edge, _ in events
+                  if any(abs(edge - clock_edge(cycle)) < PERIOD / 4 for cycle in span_cycles())]
     # a wave still in flight when the reset begins is slowed by it, which
     # leaves the captured word alone but not the span
     spans, late = measure.unperturbed_spans(tap0, tap32, resets, 1.25 * PERIOD)
@@ -504,6 +529,7 @@ def event_figures(vectors, offset):
     yield "undecided_samples", undecided
     yield "decoded_events", len(mid_bin)
     yield "pair_events", len(pair_taken)
+    yield "span_events", len(span_taken)
     yield "missed_stops", missed
     yield "spurious_events", spurious
     yield "spans_measured", spans.size
@@ -522,9 +548,9 @@ def event_figures(vectors, offset):
 
 
 def power_figures(vectors):
-    spaced, pair = event_cycles()
+    spaced, _ = event_cycles()
     time = vectors["time"]
-    idle_from, idle_to = clock_edge(pair[-1] + 4), clock_edge(pair[-1] + IDLE_CYCLES)
+    idle_from, idle_to = clock_edge(last_event_cycle() + 4), clock_edge(last_event_cycle() + IDLE_CYCLES)
     busy_from, busy_to = clock_edge(spaced[0] - 1), clock_edge(spaced[-1] + 1)
     total = 0.0
     for name, source in (("loop", "i(vloop)"), ("clock", "i(vclk)"), ("column", "i(vcol)"), ("front_end", "i(vfe)")):
@@ -572,9 +598,7 @@ def main():
         points, vctrl, front, offset, trouble = characterise()
         if trouble:
             figures.failures.append(trouble)
-        spaced, pair = event_cycles()
-        targets = [stop_target(cycle, fine) for fine, cycle in enumerate(spaced)]
-        targets += [stop_target(cycle, fine) for cycle, fine in zip(pair, PAIR_CODES)]
+        targets = event_targets()
         event_run = start("event", event_deck([target - front for target in targets], vctrl))
     except MeasureError as error:
         figures.failures.append(f"characterisation: {error}")

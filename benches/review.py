@@ -387,6 +387,7 @@ def events():
 # -----------------------------------------------------------------------------
 def reset_lock_events():
     column.FIRST_EVENT_CYCLE, column.EVENTS, column.IDLE_CYCLES = LOCK_FIRST_CYCLE, LOCK_EVENTS, LOCK_IDLE
+    column.SPAN_CODES = ()
     front = front_delay()
     spaced, pair = column.event_cycles()
     targets = [column.stop_target(cycle, (3 * index + 1) % 32) for index, cycle in enumerate(spaced)]
@@ -468,7 +469,7 @@ COMPARED = ["latency_ps", "span_ps", "span_mean_ps", "phase_error_before_events_
 
 
 def step_error():
-    column.EVENTS, column.IDLE_CYCLES = STEP_EVENTS, STEP_IDLE
+    column.EVENTS, column.IDLE_CYCLES, column.SPAN_CODES = STEP_EVENTS, STEP_IDLE, ()
     vctrl = near_lock_control()
     offsets, fronts = {}, {}
     for step in (FINE_STEP, column.STEP):

@@ -9,7 +9,7 @@ Each note is a failure met while designing a block, with its cause and the
 fix now in the design. The runs behind them are the block benches named,
 which were run on the schematic at the corners given and are not part of CI.
 Every block bench is in ``benches/blocks.toml`` and runs at the locked and
-crossed corners with ``make block BENCH=name`` (``pump``, ``bias``, ``loop``,
+crossed corners with ``make block BENCH=name`` (``pump``, ``bias``, ``reset``, ``loop``,
 ``ctrl``, ``segment``).
 
 1 Phase detector and charge pump
@@ -470,6 +470,61 @@ wire), at the four corners and at ff, 1.7 V, 85 C.
    be taken only from waves that reach tap 32 before the reset; the bench
    is not changed yet, so the row stays open.
 
+3.18 VCTRL behind the zero resistor at reset
+   In the clean-clone CI run on commit 0d72b9c the whole-IP operating
+   point at fast needed true gmin stepping and left VCTRL at 0.815 V with
+   LOOP_RST_N low. The reset switch charges the loop capacitor within the
+   10 ns pulse, but VCTRL follows it through the 100 kOhm zero resistor and
+   had reached only 1.33 V at release, so that lock run started nearer its
+   lock than a reset leaves the loop. Bench ``reset`` (detector, pump and
+   buffer schematic, bias_gen extracted, filter empty at the start, one run
+   a corner) is given in Table 2.
+
+   .. list-table:: Table 2. VCTRL from an empty filter with LOOP_RST_N low (bench ``reset``)
+      :header-rows: 1
+
+      * - Corner
+        - Capacitor within 10 mV (ns)
+        - VCTRL within 10 mV (ns)
+        - VCTRL within 2 mV (ns)
+      * - typical
+        - 7.6
+        - 93.6
+        - 160.4
+      * - slow
+        - 9.1
+        - 117.0
+        - 177.0
+      * - slow_cold
+        - 9.7
+        - 109.5
+        - 149.6
+      * - fast
+        - 6.6
+        - 74.1
+        - 141.5
+      * - fast_hot_low
+        - 6.3
+        - 94.5
+        - 135.0
+      * - slow_cold_high
+        - 9.0
+        - 111.9
+        - 190.3
+      * - slow_rc_low
+        - 9.4
+        - 72.9
+        - 138.2
+      * - fast_rc_high
+        - 4.9
+        - 117.8
+        - 182.1
+
+   LOOP_RST_N is therefore held low for at least 120 ns after power-up.
+   The lock run now starts with VCTRL and the capacitor at VDD, where such
+   a reset leaves them, and prints VCTRL at release
+   (``vctrl_release_v``).
+
 4 Tools
 -------
 
@@ -569,6 +624,24 @@ wire), at the four corners and at ff, 1.7 V, 85 C.
    took 33 to 38 minutes eight at a time, so the bench's limit is now
    75 minutes.
 
+4.9 Step-error bench on a stale deck line
+   The first run of ``make step-error`` stopped at once, because it looked
+   for a ``.tran 5p`` line in the sampler deck, which had taken a step of
+   its own since (note 4.7). The bench now passes its step to the sampler
+   deck.
+
+4.10 Line bench search creeping up on one period
+   With the planted tap detour, bench ``line`` at slow gave no DNL in two
+   of eight samples, because its span search had not come within 1 ps in
+   six steps (the span error went 78, 19, 4.5, 2.8, 1.8 and 1.1 ps). Each
+   step interpolated between the closest spans on either side, and one of
+   them stayed the sweep point at 1.25 V, whose span is of the first
+   launch, a few picoseconds apart from the judged third one, on the bend
+   towards the flat top. From the third step the search now takes the
+   secant through its last two judged spans while it stays inside that
+   bracket. The same patched line then gave a DNL in all eight samples, in
+   three to five steps.
+
 5 Crossed corners
 -----------------
 
@@ -586,11 +659,11 @@ misses are listed in section 5.5 and in ``signoff/pending``.
 5.1 Charge-pump buffer
 ~~~~~~~~~~~~~~~~~~~~~~
 
-The buffer's loop gain in unity feedback is given in Table 2. The margin at
+The buffer's loop gain in unity feedback is given in Table 3. The margin at
 VCTRL = 0.9 V is the one judged (at least 60 deg), and the margins at the ends
 of the VCTRL range (0.45 and 1.45 V) are printed for the record.
 
-.. list-table:: Table 2. Buffer phase margin at the crossed corners (bench ``cp_buffer``, schematic)
+.. list-table:: Table 3. Buffer phase margin at the crossed corners (bench ``cp_buffer``, schematic)
    :header-rows: 1
 
    * - Corner
@@ -622,13 +695,13 @@ of the VCTRL range (0.45 and 1.45 V) are printed for the record.
 5.2 Bias generator and line delay
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The line delay against VCTRL through bias_gen is given in Table 3, at a 10 ps
+The line delay against VCTRL through bias_gen is given in Table 4, at a 10 ps
 step. The targets are a delay at VCTRL = VDD of at most 3.2 ns (0.8 T) at ss
 and 1.7 V, a delay at minimum bias of at least 5.0 ns (1.25 T) at every
 corner, and a lock VCTRL between 0.55 and 1.35 V. The rail time constants are
 read at the lock point.
 
-.. list-table:: Table 3. Line delay, lock point and bias rails (bench ``bias``, schematic)
+.. list-table:: Table 4. Line delay, lock point and bias rails (bench ``bias``, schematic)
    :header-rows: 1
 
    * - Corner
@@ -701,9 +774,9 @@ excess bias, with its STOP output loaded by one column_ctrl STOP input and
 3 fF of wire. Two photons 6 ns apart are followed by two photons 4 ns apart.
 The recharge time runs from the photon until the anode is back within 10 % of
 its swing above rest, and its target is under 6 ns. The results are given in
-Table 4.
+Table 5.
 
-.. list-table:: Table 4. Front-end delay, recharge and re-trigger (bench ``frontend``, schematic)
+.. list-table:: Table 5. Front-end delay, recharge and re-trigger (bench ``frontend``, schematic)
    :header-rows: 1
 
    * - Corner
@@ -769,10 +842,10 @@ slow. The second STOP came in every pair.
 ~~~~~~~~~~~~~~~~~~~
 
 The loop alone was run from LOOP_RST_N at the slowest rails (fast_hot_low) and
-at slow, at a 20 ps step. The results are given in Table 5, against settling
+at slow, at a 20 ps step. The results are given in Table 6, against settling
 within 300 ns, overshoot under 10 % and a static phase error of at most 15 ps.
 
-.. list-table:: Table 5. Loop settling from reset (bench ``loop``, schematic)
+.. list-table:: Table 6. Loop settling from reset (bench ``loop``, schematic)
    :header-rows: 1
 
    * - Corner
