@@ -440,15 +440,20 @@ def conversion_latency(vectors, offset):
 
 
 def window_figures(tag, offset, first_stop):
+    """Figures of one window by name, and what could not be measured in it."""
     vectors = raw.read(FOLDER / f"event_{tag}.raw")
     figures = {"latency_ps": conversion_latency(vectors, offset) * 1e12}
     output(f"latency_ps_{tag}", f"{figures['latency_ps']:.1f}")
+    failures = []
     for function in (lambda: column.event_figures(vectors, offset),
                      lambda: column.activity_figures(vectors, first_stop)):
-        for name, value in function():
-            figures[name] = float(value)
-            output(f"{name}_{tag}", value)
-    return figures
+        try:
+            for name, value in function():
+                figures[name] = float(value)
+                output(f"{name}_{tag}", value)
+        except MeasureError as error:
+            failures.append(f"{tag}: {error}")
+    return figures, failures
 
 
 def sampler_offset(vctrl, step):
@@ -469,7 +474,7 @@ COMPARED = ["latency_ps", "span_ps", "span_mean_ps", "phase_error_before_events_
 
 
 def step_error():
-    column.EVENTS, column.IDLE_CYCLES, column.SPAN_CODES = STEP_EVENTS, STEP_IDLE, ()
+    column.EVENTS, column.IDLE_CYCLES = STEP_EVENTS, STEP_IDLE
     vctrl = near_lock_control()
     offsets, fronts = {}, {}
     for step in (FINE_STEP, column.STEP):
@@ -482,14 +487,16 @@ def step_error():
     spaced, pair = column.event_cycles()
     targets = [column.stop_target(cycle, (3 * index + 1) % 32) for index, cycle in enumerate(spaced)]
     targets += [column.stop_target(cycle, fine) for cycle, fine in zip(pair, column.PAIR_CODES)]
+    targets += [column.stop_target(cycle, fine) for cycle, fine in zip(column.span_cycles(), column.SPAN_CODES)]
     photons = [target - fronts[FINE_STEP] for target in targets]
     coarse_step = column.STEP
     runs = [window_run(FINE_STEP, vctrl, photons, offsets[FINE_STEP]),
             window_run(coarse_step, vctrl, photons, offsets[coarse_step])]
-    results = {}
+    results, failures = {}, []
     for tag, run, offset in runs:
         column.finish(run)
-        results[tag] = window_figures(tag, offset, min(targets))
+        results[tag], missing = window_figures(tag, offset, min(targets))
+        failures += missing
 
     fine_tag, coarse_tag = (f"{step * 1e12:.0f}ps" for step in (FINE_STEP, coarse_step))
     output("sampler_offset_difference_ps", f"{(offsets[coarse_step] - offsets[FINE_STEP]) * 1e12:.1f}")
@@ -502,6 +509,8 @@ def step_error():
                 largest = max(largest, abs(difference))
     output("largest_time_difference_ps", f"{largest:.2f}")
     output("over_3ps", int(largest > 3.0))
+    if failures:
+        raise MeasureError("; ".join(failures))
 
 
 # -----------------------------------------------------------------------------
