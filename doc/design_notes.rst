@@ -9,8 +9,8 @@ Each note is a failure met while designing a block, with its cause and the
 fix now in the design. The runs behind them are the block benches named,
 which were run on the schematic at the corners given and are not part of CI.
 Every block bench is in ``benches/blocks.toml`` and runs at the locked and
-crossed corners with ``make block BENCH=name`` (``pump``, ``bias``, ``reset``, ``loop``,
-``ctrl``, ``segment``).
+crossed corners with ``make block BENCH=name`` (``pump``, ``bias``,
+``reset``, ``loop``, ``ctrl``, ``segment``).
 
 1 Phase detector and charge pump
 --------------------------------
@@ -628,7 +628,12 @@ wire), at the four corners and at ff, 1.7 V, 85 C.
    The first run of ``make step-error`` stopped at once, because it looked
    for a ``.tran 5p`` line in the sampler deck, which had taken a step of
    its own since (note 4.7). The bench now passes its step to the sampler
-   deck.
+   deck. The second run stopped after its 5 ps window, because none of its
+   ten events (codes 1 to 28, schematic line) reached tap 32 before the
+   column's reset, and a missing span ended the bench before the 20 ps
+   window was read. The bench now adds the column bench's four span events
+   and prints every figure of both windows before it fails on a missing
+   one.
 
 4.10 Line bench search creeping up on one period
    With the planted tap detour, bench ``line`` at slow gave no DNL in two
