@@ -50,7 +50,7 @@ test: packages
 signoff: netlists packages
 	signoff run -j 4 $(CONFIG)
 
-# The column bench at typical takes about 45 minutes on this machine and
+# The column bench at typical takes about 50 minutes on this machine and
 # prints its figures when it ends; a missed row ends it with an error.
 typical: netlists packages
 	@echo "column bench at typical: characterisation, then the lock and event runs in parallel"
