@@ -333,6 +333,8 @@ def line_delays():
 
 
 def rising(vectors, name, level=None):
+    if name not in vectors:
+        raise MeasureError(f"the run did not save {name}")
     return measure.crossings(vectors["time"], vectors[name], VDD / 2 if level is None else level, "rise")
 
 

@@ -254,7 +254,7 @@ def front_delay():
 
 
 EVENT_SAVES = [f"v({column.COLUMN}.stop)", f"v({column.COLUMN}.xline.tap0)", f"v({column.COLUMN}.xline.tap32)",
-               f"v({column.COLUMN}.xline.ck0)", "v(par_q)"]
+               f"v({column.COLUMN}.xline.ck0)", f"v({column.COLUMN}.reset)", "v(par_q)"]
 EVENT_SAVES += [f"v(tap_q{index})" for index in range(33)]
 EVENT_SAVES += [f"v(cnt_q{index})" for index in range(8)]
 EVENT_SAVES += [f"v(xtop.cnt{index})" for index in range(8)]
@@ -442,10 +442,12 @@ def conversion_latency(vectors, offset):
 def window_figures(tag, offset, first_stop):
     """Figures of one window by name, and what could not be measured in it."""
     vectors = raw.read(FOLDER / f"event_{tag}.raw")
-    figures = {"latency_ps": conversion_latency(vectors, offset) * 1e12}
-    output(f"latency_ps_{tag}", f"{figures['latency_ps']:.1f}")
-    failures = []
-    for function in (lambda: column.event_figures(vectors, offset),
+    figures, failures = {}, []
+
+    def latency():
+        yield "latency_ps", f"{conversion_latency(vectors, offset) * 1e12:.1f}"
+
+    for function in (latency, lambda: column.event_figures(vectors, offset),
                      lambda: column.activity_figures(vectors, first_stop)):
         try:
             for name, value in function():
@@ -494,7 +496,11 @@ def step_error():
             window_run(coarse_step, vctrl, photons, offsets[coarse_step])]
     results, failures = {}, []
     for tag, run, offset in runs:
-        column.finish(run)
+        try:
+            column.finish(run)
+        except MeasureError as error:
+            failures.append(f"{tag}: {error}")
+            continue
         results[tag], missing = window_figures(tag, offset, min(targets))
         failures += missing
 
@@ -502,7 +508,7 @@ def step_error():
     output("sampler_offset_difference_ps", f"{(offsets[coarse_step] - offsets[FINE_STEP]) * 1e12:.1f}")
     largest = abs(offsets[coarse_step] - offsets[FINE_STEP]) * 1e12
     for name in COMPARED:
-        if name in results[fine_tag] and name in results[coarse_tag]:
+        if name in results.get(fine_tag, {}) and name in results.get(coarse_tag, {}):
             difference = results[coarse_tag][name] - results[fine_tag][name]
             output(f"{name}_difference", f"{difference:.3f}")
             if name.endswith("_ps"):

@@ -463,12 +463,22 @@ wire), at the four corners and at ff, 1.7 V, 85 C.
    event waveforms, the three long spans (4822.9 and 4095.5 ps at slow,
    4045.0 ps at slow_cold) are waves that reached tap 32 1.3 to 2.2 ns
    after their capture edge, once the column's reset had begun: at slow
-   and slow_cold the ratioed reset device does not stop a wave in flight, and the wave
-   goes on at a reduced speed and clears by ripple. Every wave that reached
-   tap 32 within 1.17 ns of its capture edge spans 4011.6 to 4022.6 ps, at
-   all four corners. The captured words are not affected. The span has to
-   be taken only from waves that reach tap 32 before the reset; the bench
-   is not changed yet, so the row stays open.
+   and slow_cold the ratioed reset device does not stop a wave in flight,
+   and the wave goes on at a reduced speed and clears by ripple. Every wave
+   that reached tap 32 within 1.17 ns of its capture edge spans 4011.6 to
+   4022.6 ps, at all four corners. The captured words are not affected.
+
+   The bench now takes the span only from waves that reach tap 32 before
+   the column's RESET has risen to 10 % of VDD after their launch, and it
+   prints how many (``spans_measured``) and how many came later
+   (``spans_after_reset``). A first run at typical found RESET rising
+   622 ps after the capture edge, so of the 32 mid-bin events only those
+   at codes 27 to 31 reach tap 32 ahead of it, six waves with the pair's
+   first. Four more events at codes 31 to 28 now follow the pair, every
+   other cycle, for 32 ns more of event run. The next run at typical
+   (bench ``column``, extracted line and bias_gen, every other block the
+   schematic) took the span from ten waves (4020.1 ps worst, 4019.0 ps
+   mean).
 
 3.18 VCTRL behind the zero resistor at reset
    In the clean-clone CI run on commit 0d72b9c the whole-IP operating
@@ -524,6 +534,29 @@ wire), at the four corners and at ff, 1.7 V, 85 C.
    The lock run now starts with VCTRL and the capacitor at VDD, where such
    a reset leaves them, and prints VCTRL at release
    (``vctrl_release_v``).
+
+3.19 Lock beyond the lock run
+   In the CI run on commit 0d72b9c the lock runs ended 420 ns after release
+   with the loop still ringing at typical and fast (overshoot 11.7 and 44.9
+   %), so no lock time was printed there, and their static errors (8.65 and
+   10.99 ps) were read while the loop still moved. A lock run cannot show a
+   lock later than its length less the 100 ns window over which the settled
+   error is read. The lock run now ends 650 ns after release, so a lock
+   within 550 ns is seen. The column's own VBN and VBP are judged in the
+   same run. Each rail, sampled at every launch, is scaled by the line's
+   delay slope against it, so that it is held to the same 0.1 LSB band as
+   the replica's error, and the later of the two settling times is printed
+   (``column_rails_settled_ns``). The slope comes from the bench's delay
+   sweep, as that of a parabola through the two sweep points that bracket
+   one period and the nearer of their neighbours, where it meets one
+   period. A straight line through the two bracketing points alone, as
+   first used, read the band 24 % tighter at typical and fast and 17 to 35
+   % looser at slow and slow_cold, because the sweep bends towards its flat
+   top there. At typical (bench ``column``, one run, extracted line and
+   bias_gen, every other block the schematic) the loop locked at 357.3 ns
+   with 11.6 % overshoot and 4.82 ps of static error. The band is 1.11 mV
+   on VBN and 1.20 mV on VBP there, and the column's rails settled at 369.3
+   ns, read from that run's waveforms with the parabola.
 
 4 Tools
 -------
@@ -645,7 +678,9 @@ wire), at the four corners and at ff, 1.7 V, 85 C.
    towards the flat top. From the third step the search now takes the
    secant through its last two judged spans while it stays inside that
    bracket. The same patched line then gave a DNL in all eight samples, in
-   three to five steps.
+   three to five steps (1.089 to 1.181 LSB, bench ``line`` at slow,
+   extracted), and the clean line 0.018 to 0.027 LSB in one to three
+   steps.
 
 5 Crossed corners
 -----------------
@@ -948,9 +983,20 @@ Three targets were missed:
    12 STOPs still gave words (worst 0.82 LSB, none spurious, none missed).
 
 6.7 Step error
-   ``make step-error`` compares the near-lock event window at a 5 ps and
-   a 20 ps print step. It is built but was not run: the 5 ps window takes
-   about an hour. The line bench found that a 5 ps step reads the span
-   24 ps shorter at one VCTRL, while the DNL at a one-period span moved by
-   0.0005 LSB.
-
+   ``make step-error`` (schematic line, typical; 39 minutes for the 5 ps
+   window and 14 for the 20 ps one) runs the near-lock event window,
+   ten events at codes 1 to 28, the back-to-back pair and the four span
+   events, at a 5 ps and a 20 ps print step from the same start, with the
+   sampler characterised at the same step. The 20 ps run less the 5 ps run
+   gives 1.3 ps of latency, 1.2 ps of sampler offset, -1.9 ps of worst span
+   (-1.1 ps mean, over two spans), -0.010 LSB of worst decode error and
+   -0.002 LSB of mean decode error. The replica's phase error before the
+   events moved by -10.9 ps (16.9 against 6.0 ps) and during them by 4.7
+   ps, but both runs were still settling from their near-lock start then
+   (settling margin 41.6 against 87.0 ns), and after the events, with the
+   loop settled, they differ by 1.0 ps (14.8 against 13.9 ps). So the 20 ps
+   step holds latency, span and decode error within 3 ps, and the
+   phase-error difference over 3 ps is one of trajectory, not of a settled
+   figure. The static error of the lock run was not run at 5 ps. The line
+   bench found earlier that a 5 ps step reads the span 24 ps shorter at one
+   VCTRL, while the DNL at a one-period span moved by 0.0005 LSB.

@@ -83,8 +83,9 @@ def unperturbed_spans(launches, arrivals, resets, longest):
     launches: tap 0 crossings; arrivals: tap 32 crossings; resets: times at
     which the line's reset begins. A launch takes the first arrival after it
     within 'longest', and counts only when that arrival comes before the
-    first reset that begins after the launch. Returns the spans kept and the
-    number of waves that arrived once their reset had begun.
+    first reset that begins after the launch; every launch must have one.
+    Returns the spans kept and the number of waves that arrived once their
+    reset had begun.
     """
     launches, arrivals, resets = (np.asarray(times, dtype=float) for times in (launches, arrivals, resets))
     if not all(times.ndim == 1 and np.all(np.isfinite(times)) for times in (launches, arrivals, resets)):
@@ -93,14 +94,16 @@ def unperturbed_spans(launches, arrivals, resets, longest):
         raise MeasureError("the longest span must be positive")
     spans, late = [], 0
     for launch in launches:
+        reset = resets[resets > launch]
+        if reset.size == 0:
+            raise MeasureError("a launch has no reset after it")
         arrival = arrivals[(arrivals > launch) & (arrivals < launch + longest)]
         if arrival.size == 0:
             continue
-        reset = resets[resets > launch]
-        if reset.size and arrival[0] >= reset[0]:
+        if arrival.min() >= reset.min():
             late += 1
             continue
-        spans.append(arrival[0] - launch)
+        spans.append(arrival.min() - launch)
     return np.asarray(spans), late
 
 
@@ -109,7 +112,9 @@ def delay_slope(levels, delays, target):
 
     The levels and delays come from a sweep. Points with no delay (NaN) are
     left out; the rest must move steadily in both, and target must lie
-    between two of them, whose secant gives the slope.
+    between two of them. The slope is that of the parabola through those two
+    and the nearer of their neighbours, at the level where it meets target,
+    or of the straight line through the two where they have no neighbour.
     """
     levels = np.asarray(levels, dtype=float)
     delays = np.asarray(delays, dtype=float)
@@ -127,7 +132,20 @@ def delay_slope(levels, delays, target):
     if inside.size == 0:
         raise MeasureError(f"the target delay lies outside {delays.min():.4g} to {delays.max():.4g}")
     index = inside[0]
-    return float(changes[index] / steps[index])
+    secant = float(changes[index] / steps[index])
+    neighbours = [k for k in (index - 1, index + 2) if 0 <= k < levels.size]
+    if not neighbours:
+        return secant
+    middle = 0.5 * (levels[index] + levels[index + 1])
+    third = min(neighbours, key=lambda k: abs(levels[k] - middle))
+    chosen = sorted([index, index + 1, third])
+    curve = np.polyfit(levels[chosen] - middle, delays[chosen], 2)
+    low, high = sorted((levels[index] - middle, levels[index + 1] - middle))
+    roots = [root.real for root in np.roots(curve - np.array([0.0, 0.0, target]))
+             if abs(root.imag) < 1e-12 * max(1.0, abs(root.real)) and low <= root.real <= high]
+    if not roots:
+        return secant
+    return float(np.polyval(np.polyder(curve), roots[0]))
 
 
 def bin_widths(tap_times, period):

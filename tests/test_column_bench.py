@@ -1,5 +1,5 @@
 # =============================================================================
-# test_column_bench.py  rail settling and span selection of the column bench
+# test_column_bench.py  settling of the column's rails in the lock run
 # =============================================================================
 
 import importlib.util

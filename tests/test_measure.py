@@ -261,15 +261,39 @@ def test_unperturbed_spans_keep_waves_ahead_of_their_reset():
 
 
 def test_unperturbed_spans_ignore_a_reset_before_the_launch():
-    spans, late = measure.unperturbed_spans([1000.0], [5020.0], [900.0], 5000.0)
+    spans, late = measure.unperturbed_spans([1000.0], [5020.0], [900.0, 5500.0], 5000.0)
     assert spans == pytest.approx([4020.0])
     assert late == 0
 
 
 def test_unperturbed_spans_skip_a_wave_that_never_arrives():
-    spans, late = measure.unperturbed_spans([0.0, 8000.0], [12000.0], [], 5000.0)
+    spans, late = measure.unperturbed_spans([0.0, 8000.0], [12000.0], [600.0, 12500.0], 5000.0)
     assert spans == pytest.approx([4000.0])
     assert late == 0
+
+
+def test_unperturbed_spans_count_an_arrival_at_the_reset_as_late():
+    spans, late = measure.unperturbed_spans([0.0], [4000.0], [4000.0], 5000.0)
+    assert spans.size == 0
+    assert late == 1
+
+
+def test_unperturbed_spans_take_the_earliest_reset_and_arrival_in_any_order():
+    spans, late = measure.unperturbed_spans([0.0], [4030.0, 4010.0], [4600.0, 4005.0], 5000.0)
+    assert spans.size == 0
+    assert late == 1
+    spans, late = measure.unperturbed_spans([0.0], [4010.0, 4030.0], [4005.0, 4600.0], 5000.0)
+    assert spans.size == 0
+    assert late == 1
+    spans, late = measure.unperturbed_spans([0.0], [4030.0, 4010.0], [4600.0, 4500.0], 5000.0)
+    assert spans == pytest.approx([4010.0])
+
+
+def test_unperturbed_spans_need_a_reset_after_every_launch():
+    with pytest.raises(MeasureError):
+        measure.unperturbed_spans([0.0, 8000.0], [4000.0, 12000.0], [4500.0], 5000.0)
+    with pytest.raises(MeasureError):
+        measure.unperturbed_spans([0.0], [4000.0], [], 5000.0)
 
 
 def test_unperturbed_spans_reject_garbled_times():
@@ -287,11 +311,19 @@ def test_delay_slope_of_a_linear_sweep_in_either_direction():
     assert measure.delay_slope(levels, 2000.0 + 4000.0 * levels, 4000.0) == pytest.approx(4000.0)
 
 
-def test_delay_slope_takes_the_bracketing_pair():
-    levels = [0.4, 0.5, 0.6, 0.7]
-    delays = [5200.0, 4400.0, 3900.0, 3700.0]
-    assert measure.delay_slope(levels, delays, 4000.0) == pytest.approx(-5000.0)
-    assert measure.delay_slope(levels, [np.nan, 4400.0, 3900.0, 3700.0], 3800.0) == pytest.approx(-2000.0)
+def test_delay_slope_of_a_bent_sweep_is_taken_where_it_meets_target():
+    levels = np.array([0.4, 0.5, 0.6, 0.7])
+    delays = 3000.0 + 40000.0 * (levels - 0.75) ** 2
+    root = 0.75 - np.sqrt(1000.0 / 40000.0)
+    expected = 80000.0 * (root - 0.75)
+    assert measure.delay_slope(levels, delays, 4000.0) == pytest.approx(expected, rel=1e-9)
+    assert measure.delay_slope(levels[::-1], delays[::-1], 4000.0) == pytest.approx(expected, rel=1e-9)
+    assert expected == pytest.approx(-12649.1, abs=0.1)
+
+
+def test_delay_slope_of_two_points_is_their_secant():
+    assert measure.delay_slope([0.5, 0.6], [4400.0, 3900.0], 4000.0) == pytest.approx(-5000.0)
+    assert measure.delay_slope([0.4, 0.5, 0.6], [np.nan, 4400.0, 3900.0], 4000.0) == pytest.approx(-5000.0)
 
 
 def test_delay_slope_rejects_a_bad_sweep():
@@ -303,3 +335,5 @@ def test_delay_slope_rejects_a_bad_sweep():
         measure.delay_slope([0.4, 0.5], [4400.0], 4000.0)
     with pytest.raises(MeasureError):
         measure.delay_slope([0.4, 0.5], [np.nan, 4000.0], 4000.0)
+    with pytest.raises(MeasureError):
+        measure.delay_slope([0.4, np.nan, 0.6], [4400.0, 4000.0, 3900.0], 4000.0)
