@@ -550,13 +550,23 @@ wire), at the four corners and at ff, 1.7 V, 85 C.
    sweep, as that of a parabola through the two sweep points that bracket
    one period and the nearer of their neighbours, where it meets one
    period. A straight line through the two bracketing points alone, as
-   first used, read the band 24 % tighter at typical and fast and 17 to 35
-   % looser at slow and slow_cold, because the sweep bends towards its flat
-   top there. At typical (bench ``column``, one run, extracted line and
-   bias_gen, every other block the schematic) the loop locked at 357.3 ns
-   with 11.6 % overshoot and 4.82 ps of static error. The band is 1.11 mV
-   on VBN and 1.20 mV on VBP there, and the column's rails settled at 369.3
-   ns, read from that run's waveforms with the parabola.
+   first used, read the band 21 to 24 % tighter at typical and fast and 17
+   to 35 % looser at slow and slow_cold, because the sweep bends towards
+   its flat top there. At typical (bench ``column``, one run, extracted
+   line and bias_gen, every other block the schematic) the loop locked at
+   357.3 ns with 11.6 % overshoot and 4.82 ps of static error. The band is
+   1.11 mV on VBN and 1.20 mV on VBP there, and the column's rails settled
+   at 369.3 ns, read from that run's waveforms with the parabola.
+
+3.20 Events before the loop had settled
+   In the CI run on commit 0d72b9c the events at fast began 2.2 ns before
+   the bench had seen the loop settle from its near-lock start
+   (``event_settle_margin_ns`` -2.2, phase error -23.8 ps over the ten
+   periods before them), and the replica's error moved by 14.1 to 33.1 ps
+   between those periods and the events (``activity_shift_ps``), against
+   the 5 ps target. The first event now comes at cycle 24 (96 ns) instead
+   of 20, for 16 ns more of event run. The run at typical of note 3.19 gave
+   a margin of 73.8 ns and a shift of 5.66 ps.
 
 4 Tools
 -------

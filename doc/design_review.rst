@@ -457,6 +457,9 @@ yet, so the status column says which parts of each fix are in the design.
      - The planted layout fault added 23 fF to tap 16. On the widened cell
        that is a DNL of about 0.35 to 0.56 LSB, under the 0.75 LSB limit,
        so line_dnl would not fail and the fault would read as not caught.
-     - A longer detour, confirmed by one line run at slow before it is
-       scheduled.
-     - Fault entry in ``signoff/tdc_line.toml``, in CI.
+     - A detour of 390 um, which Magic's extraction gives as 61 fF more on
+       tap 16, confirmed by one run of the fault at slow before it was
+       scheduled: 1.089 to 1.181 LSB over the 8 samples, against 0.018 to
+       0.027 LSB for the clean line (design notes 4.10).
+     - Fault entry ``line_tap_detour`` in ``signoff/tdc_line.toml``, in
+       CI.
