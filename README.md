@@ -151,19 +151,19 @@ The pins of `tdc_top`, the loop with one column, are listed below.
 
 ### 2.2 Reset and lock
 
-With CLK running, LOOP_RST_N is held low for at least 8 ns, which brings the
-replica to its minimum delay (0.63 to 0.91 periods over the corners, lock
-runs of the CI run on 0d72b9c, extracted line). After its release the loop is meant to
-settle within ±0.1 LSB of its final phase error in 300 ns. It did so in
-205 to 277 ns on the schematic line (CI run on commit 335c516) and in 197
-and 225 ns at typical and fast on the first drawn cell (CI run on 8c7051d).
-With the widened cell and the weak mirror input it settles in 317 and
-265 ns at slow and slow_cold and not within 420 ns at typical and fast
-(CI run on 0d72b9c, design notes 3.15). RST_N clears
-the launch and ready state, holds the parity at 0 and the line in reset, and
-keeps the clock gate open, so the samplers clear. Conversions are valid once
-the loop has settled. RST_N can be pulsed at any time without moving the
-lock, because the loop has its own reset.
+With CLK running, LOOP_RST_N is held low for at least 120 ns after power-up.
+The reset switch charges the loop capacitor within 10 ns, but VCTRL follows
+it through the 100 kOhm zero resistor, and from an empty filter it comes
+within 10 mV of VDD in 73 to 118 ns over the four locked and four crossed
+corners (bench `reset`, design notes 3.18). The replica then starts at its
+minimum delay (START_PERIODS over the corners, lock runs of the CI run on
+CI_COMMIT, extracted line). After its release the loop is meant to settle
+within ±0.1 LSB of its final phase error in 550 ns, on the replica and on
+the column's own rails. LOCK_SENTENCE RST_N clears the launch and ready
+state, holds the parity at 0 and the line in reset, and keeps the clock gate
+open, so the samplers clear. Conversions are valid once the loop has
+settled. RST_N can be pulsed at any time without moving the lock, because
+the loop has its own reset.
 
 The blocks are listed below with their ports.
 
@@ -193,7 +193,7 @@ first.
 | Command | What it does |
 |---|---|
 | `make test` | runs the measurement code's tests (pytest), in seconds |
-| `make typical` | builds the netlists and runs the whole column at the typical corner; about 70 minutes, figures print when it ends, and a missed row ends it with an error |
+| `make typical` | builds the netlists and runs the whole column at the typical corner; about 50 minutes, figures print when it ends, and a missed row ends it with an error |
 
 `make layout` draws tdc_line and bias_gen into `build/layout/tdc_line.gds`
 with `$PYTHON_EXE`, the Python that has the klayout module, and `make
@@ -201,7 +201,8 @@ netlists` builds it too. `$PYTHON_EXE layout/tdc_line.py --out FILE --png
 doc/img` also redraws the pictures in `doc/img/`.
 
 Block benches run outside CI: `make block BENCH=name` runs one at the four
-locked and four crossed corners, `make crossed` runs each block's shortest
+locked and four crossed corners (`pump`, `bias`, `reset`, `loop`, `ctrl`,
+`segment`, `frontend`), `make crossed` runs each block's shortest
 bench at the crossed corners, and `make segment` the 30-sample mismatch of a
 four-cell segment. The review runs of `benches/review.py` have their own
 targets: `make review-release` (loop from reset at four release phases and
@@ -215,10 +216,13 @@ and events in one transient). They run on the schematic line unless
 `bash .ci/run` is what CI runs: it installs the Python packages, builds the
 netlists from the xschem schematics and the layout, runs the tests, runs
 `signoff run` on `signoff/tdc_column.toml` with four jobs (two ngspice a
-column bench), starts `signoff/tdc_line.toml` with four jobs once no column
-bench runs any more (with eight if the column's configuration has already
-ended), and prints both reports and `signoff/pending`. At most eight ngspice
-run at once, holding up to 21 GB together.
+column bench), starts `signoff/tdc_line.toml` with four jobs once the
+column benches' lock runs have ended (with eight if the column's
+configuration has already ended), and prints both reports and
+`signoff/pending`. The drawn line's configuration runs its line bench three
+times over: once for its row, and once each for the planted layout fault
+and the clean copy that the fault is checked against. At most eight ngspice
+run at once, holding up to PEAK_GB GB together.
 
 The project needs the machine's own tools: ngspice 45, xschem, the sky130A
 kit under `$PDK_ROOT`, Python 3, and `signoff`, the sign-off command.
@@ -234,7 +238,7 @@ all that failed stands in `signoff/pending`, with its reason.
 |---|---|
 | `xschem/` | leaf schematics: starved_cell, bias_gen, pfd, charge_pump, cp_buffer, spad_frontend |
 | `spice/` | hand-written SPICE: tdc_line, counter, column_ctrl, and the levels tdc_loop, tdc_column, tdc_top |
-| `benches/` | sign-off benches: `column.py` (whole IP), `dnl.sp` with `dnl_post.py`, `cp_buffer.sp`, `line.py` (the line and its bias mirror alone, for `signoff/tdc_line.toml`); block benches in `blocks.toml` (`pump.sp`, `bias.sp`, `loop.py`, `ctrl.py`, `segment.sp`, `frontend.sp`) and the review runs (`review.py`); the bench SPAD model |
+| `benches/` | sign-off benches: `column.py` (whole IP), `dnl.sp` with `dnl_post.py`, `cp_buffer.sp`, `line.py` (the line and its bias mirror alone, for `signoff/tdc_line.toml`); block benches in `blocks.toml` (`pump.sp`, `bias.sp`, `reset.sp`, `loop.py`, `ctrl.py`, `segment.sp`, `frontend.sp`) and the review runs (`review.py`); the bench SPAD model |
 | `tdc/` | measurement code: crossings, span, DNL, INL, lock settling, phase error, power (`measure.py`); conversion rule, event selection and scoring (`decode.py`); raw-file reader |
 | `tests/` | pytest cases of the measurement code; `tests/faults/` holds the planted faults |
 | `signoff/` | sign-off configuration, locked limits, pending list |
