@@ -38,14 +38,16 @@ C {lab_pin.sym} -540 -260 0 0 {name=l7 lab=VSS}
 T {NMOS unit 8/4, long for output
 resistance and matching} -620 -200 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} -400 -260 0 0 {name=MM W=8.12 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -400 -260 0 0 {name=MM W=8.45 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -420 -260 0 0 {name=l8 lab=NREF}
 C {lab_pin.sym} -380 -290 0 0 {name=l9 lab=PDIO}
 C {lab_pin.sym} -380 -230 0 0 {name=l10 lab=VSS}
 C {lab_pin.sym} -380 -260 0 0 {name=l11 lab=VSS}
-T {1.5 % wider than a unit because its
-drain sits 0.1 to 0.3 V below the
-diode, which centres IUP - IDN} -420 -200 0 0 0.2 0.2 {}
+T {5.6 % wider than a unit: 1.5 % for its
+drain, 0.1 to 0.3 V below the diode, and
+4 % more IUP for the charge that the UP
+switch path loses in each pulse, which
+set the static error late at slow_cold} -420 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -400 -400 0 0 {name=MPD W=48 L=2 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -420 -400 0 0 {name=l12 lab=PDIO}
 C {lab_pin.sym} -380 -430 0 0 {name=l13 lab=VDD}
