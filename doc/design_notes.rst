@@ -552,11 +552,12 @@ wire), at the four corners and at ff, 1.7 V, 85 C.
    period. A straight line through the two bracketing points alone, as
    first used, read the band 21 to 24 % tighter at typical and fast and 17
    to 35 % looser at slow and slow_cold, because the sweep bends towards
-   its flat top there. At typical (bench ``column``, one run, extracted
-   line and bias_gen, every other block the schematic) the loop locked at
-   357.3 ns with 11.6 % overshoot and 4.82 ps of static error. The band is
-   1.11 mV on VBN and 1.20 mV on VBP there, and the column's rails settled
-   at 369.3 ns, read from that run's waveforms with the parabola.
+   its flat top there. At typical (bench ``column``, one run before the
+   pump change of note 3.21, extracted line and bias_gen, every other block
+   the schematic) the loop locked at 357.3 ns with 11.6 % overshoot and
+   4.82 ps of static error. The band is 1.11 mV on VBN and 1.20 mV on VBP
+   there, and the column's rails settled at 369.3 ns, read from that run's
+   waveforms with the parabola.
 
 3.20 Events before the loop had settled
    In the CI run on commit 0d72b9c the events at fast began 2.2 ns before
@@ -567,6 +568,54 @@ wire), at the four corners and at ff, 1.7 V, 85 C.
    the 5 ps target. The first event now comes at cycle 24 (96 ns) instead
    of 20, for 16 ns more of event run. The run at typical of note 3.19 gave
    a margin of 73.8 ns and a shift of 5.66 ps.
+
+3.21 Static error at slow_cold in the longer lock run
+   The first clean-clone CI run with the 650 ns lock run (commit b0d20fd)
+   read the static phase error as 4.82 ps (typical), 9.72 ps (slow), 17.49
+   ps (slow_cold) and 8.80 ps (fast), so slow_cold was over the 15 ps
+   limit. The 420 ns run of the CI run on commit 0d72b9c had read 0.40 ps
+   there, because at slow_cold the error still crept from about 0 ps at 370
+   ns to 18 ps at 550 ns with VCTRL nearly still (1.231 to 1.223 V), the
+   slow approach of a loop of low gain to the balance that the detector and
+   pump set. Bench ``pump`` had put that balance 12.7 ps late at slow_cold
+   and VCTRL 1.3 V, as the UP switch path loses part of its charge in each
+   pulse (note 1.10).
+
+   The pump's PMOS diode is fed by MM, which was 1.5 % wider than an NMOS
+   unit for its lower drain voltage. It is 5.6 % wider now (W 8.45 um), so
+   IUP exceeds IDN by about 4 %, and the balance moves earlier by that
+   share of the pulse. The lock deck of that CI run, with only this width
+   changed and run straight in ngspice at each corner, gave the results in
+   Table 3, next to the CI run's. The same deck with the old width
+   reproduced the CI run's figures at slow_cold exactly.
+
+   .. list-table:: Table 3. Lock runs from reset, 650 ns, extracted line and bias_gen, every other block the schematic
+      :header-rows: 1
+
+      * - MM width
+        - typical
+        - slow
+        - slow_cold
+        - fast
+      * - 8.12 um (CI run on b0d20fd)
+        - 4.82 ps, lock 357.3 ns
+        - 9.72 ps, lock 389.4 ns
+        - 17.49 ps, lock 433.4 ns
+        - 8.80 ps, no lock (35.5 %)
+      * - 8.45 um (lock deck alone)
+        - -1.14 ps, lock 385.3 ns
+        - -9.54 ps, lock 357.4 ns
+        - -3.46 ps, lock 285.4 ns
+        - -4.13 ps, lock 425.3 ns (32.3 %)
+
+   Each entry is the signed static error, the mean over the run's last 100
+   ns, and the lock time. At fast the loop now settles within the band in
+   the run, with 32.3 % overshoot. In bench ``pump`` the zero-charge offset
+   with the new width is -5.6 and -6.3 ps (typical), -8.8 and -12.0 ps
+   (slow), -1.6 and -0.6 ps (slow_cold) and -3.3 and -2.5 ps (fast) at
+   VCTRL 0.9 and 1.3 V, the range in which the loop locks, but -13 to -30
+   ps at 0.5 V, where the UP source has the most headroom. No corner locks
+   that low. The mismatch samples of bench ``pump`` were not run again.
 
 4 Tools
 -------
@@ -709,11 +758,11 @@ misses are listed in section 5.5 and in ``signoff/pending``.
 5.1 Charge-pump buffer
 ~~~~~~~~~~~~~~~~~~~~~~
 
-The buffer's loop gain in unity feedback is given in Table 3. The margin at
+The buffer's loop gain in unity feedback is given in Table 4. The margin at
 VCTRL = 0.9 V is the one judged (at least 60 deg), and the margins at the ends
 of the VCTRL range (0.45 and 1.45 V) are printed for the record.
 
-.. list-table:: Table 3. Buffer phase margin at the crossed corners (bench ``cp_buffer``, schematic)
+.. list-table:: Table 4. Buffer phase margin at the crossed corners (bench ``cp_buffer``, schematic)
    :header-rows: 1
 
    * - Corner
@@ -745,13 +794,13 @@ of the VCTRL range (0.45 and 1.45 V) are printed for the record.
 5.2 Bias generator and line delay
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The line delay against VCTRL through bias_gen is given in Table 4, at a 10 ps
+The line delay against VCTRL through bias_gen is given in Table 5, at a 10 ps
 step. The targets are a delay at VCTRL = VDD of at most 3.2 ns (0.8 T) at ss
 and 1.7 V, a delay at minimum bias of at least 5.0 ns (1.25 T) at every
 corner, and a lock VCTRL between 0.55 and 1.35 V. The rail time constants are
 read at the lock point.
 
-.. list-table:: Table 4. Line delay, lock point and bias rails (bench ``bias``, schematic)
+.. list-table:: Table 5. Line delay, lock point and bias rails (bench ``bias``, schematic)
    :header-rows: 1
 
    * - Corner
@@ -824,9 +873,9 @@ excess bias, with its STOP output loaded by one column_ctrl STOP input and
 3 fF of wire. Two photons 6 ns apart are followed by two photons 4 ns apart.
 The recharge time runs from the photon until the anode is back within 10 % of
 its swing above rest, and its target is under 6 ns. The results are given in
-Table 5.
+Table 6.
 
-.. list-table:: Table 5. Front-end delay, recharge and re-trigger (bench ``frontend``, schematic)
+.. list-table:: Table 6. Front-end delay, recharge and re-trigger (bench ``frontend``, schematic)
    :header-rows: 1
 
    * - Corner
@@ -892,10 +941,10 @@ slow. The second STOP came in every pair.
 ~~~~~~~~~~~~~~~~~~~
 
 The loop alone was run from LOOP_RST_N at the slowest rails (fast_hot_low) and
-at slow, at a 20 ps step. The results are given in Table 6, against settling
+at slow, at a 20 ps step. The results are given in Table 7, against settling
 within 300 ns, overshoot under 10 % and a static phase error of at most 15 ps.
 
-.. list-table:: Table 6. Loop settling from reset (bench ``loop``, schematic)
+.. list-table:: Table 7. Loop settling from reset (bench ``loop``, schematic)
    :header-rows: 1
 
    * - Corner
