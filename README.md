@@ -36,63 +36,70 @@ voltages (VBN, VBP) reach the column. No figure is trimmed or calibrated.
 ## 1 Results
 
 The figures below come from the clean-clone run of `.ci/run` on commit
-0d72b9c, which ran `signoff run -j 4` on `signoff/tdc_column.toml` (benches
+bac28aa, which ran `signoff run -j 4` on `signoff/tdc_column.toml` (benches
 `column`, `dnl` and `cp_buffer`, and the planted buffer fault) and, once the
-column benches had ended, `signoff run -j 4` on `signoff/tdc_line.toml`
-(DRC, LVS and bench `line`). Both configurations take the column line and
-its bias mirror extracted from the drawn layout (capacitance only), with the
-starved cell widened for its drawn loads (design notes 3.13) and the weak
-mirror input of design notes 3.15; every other block is the schematic.
-`signoff/tdc_line.toml` ended SIGNOFF PASS. `signoff/tdc_column.toml` ended
-SIGNOFF FAIL only because the pending row of the static phase error had
-nothing failing under it any more; that row is removed, and every other
-failed row was in `signoff/pending`.
+column benches' lock runs had ended, `signoff run -j 4` on
+`signoff/tdc_line.toml` (DRC, LVS, bench `line` and the planted layout
+fault). Both configurations take the column line and its bias mirror
+extracted from the drawn layout (capacitance only); every other block is
+the schematic. The column rows of the table come from that run; its dnl
+samples, buffer runs and drawn line's configuration had not ended when this
+was written, so those three rows come from the clean-clone run on commit
+b0d20fd, which has the pump's earlier width (design notes 3.21) and which
+ended SIGNOFF PASS on `signoff/tdc_line.toml`, with the layout
+fault caught.
 
 | Row | Limit | typical | slow | slow_cold | fast | Status |
 |---|---|---|---|---|---|---|
-| Whole column at typical, worst decode error (function_typical) | ≤ 1 LSB | 0.196 | | | | met |
-| Whole column, worst decode error | ≤ 1 LSB | 0.196 | 0.225 | 0.243 | 0.181 | met |
+| Whole column at typical, worst decode error (function_typical) | ≤ 1 LSB | 0.198 | | | | met |
+| Whole column, worst decode error | ≤ 1 LSB | 0.198 | 0.225 | 0.240 | 0.181 | met |
 | Whole column, events decoded of 32 | 32 | 32 | 32 | 32 | 32 | met |
 | Words with no STOP (project row) | 0 | 0 | 0 | 0 | 0 | met |
-| Column span, tap 0 to tap 32 | 3975 to 4025 ps | 4022.6 | 4822.9 | 4045.0 | 4022.3 | open |
-| DLL static phase error | ≤ 15 ps | 8.65 | 5.08 | 0.40 | 10.99 | met |
-| Lock from reset | ≤ 1000 ns | not in 420 ns | 317.4 | 265.4 | not in 420 ns | open |
-| Locked replica delay | 0.9 to 1.1 periods | 1.0022 | 0.9987 | 1.0001 | 1.0027 | met |
-| Power at 1 MS/s | ≤ 1.5 mW | 2.358 | | | | open |
-| DNL, 8 mismatch samples | ≤ 0.75 LSB | | 0.426 | | | met |
-| Missing codes, 8 mismatch samples | 0 | | 0 | | | met |
-| Buffer phase margin | ≥ 60 deg | | | 73.8 | | met (73.8 to 77.8) |
-| Drawn line DNL, 8 mismatch samples (tdc_line) | ≤ 0.75 LSB | | 0.027 | | | met (0.018 to 0.027) |
+| Column span, tap 0 to tap 32 | 3975 to 4025 ps | 4013.1 | 3993.7 | 4003.4 | 4012.9 | met |
+| DLL static phase error | ≤ 15 ps | 1.14 | 9.54 | 3.46 | 4.13 | met |
+| Lock from reset | ≤ 1000 ns | 385.32 | 357.43 | 285.43 | 425.26 | met |
+| Locked replica delay | 0.9 to 1.1 periods | 0.9997 | 0.9976 | 0.9991 | 0.9990 | met |
+| Power at 1 MS/s | ≤ 1.5 mW | 2.3652 | | | | open |
+| DNL, 8 mismatch samples (b0d20fd) | ≤ 0.75 LSB | | 0.426 | | | met |
+| Missing codes, 8 mismatch samples (b0d20fd) | 0 | | 0 | | | met |
+| Buffer phase margin (b0d20fd) | ≥ 60 deg | | | 73.8 | | met (73.8 to 77.8) |
+| Drawn line DNL, 8 mismatch samples (tdc_line, b0d20fd) | ≤ 0.75 LSB | | 0.027 | | | met (0.018 to 0.027) |
 | Model span, controller bench and reset, flow | | | | | | not built |
 
 The column converts at every corner: all 32 mid-bin events are decoded
-within 0.243 LSB of their STOP times with the latency constant of 0.911 ns,
-and no word is made without a STOP. Of the back-to-back pair, the second
-STOP is not taken at slow and slow_cold, because the column is not ready
-again within one period there. With the weak mirror input and the
-100 kOhm zero resistor the loop now settles from reset at slow (317 ns)
-and slow_cold (265 ns), but at typical and fast it still rings at the end
-of its 420 ns lock run (overshoot 11.7 and 44.9 %), so no lock time is
-printed there; the static phase error in the table is the mean over the
-run's last 100 ns, which at typical and fast is taken while the loop still
-moves. The bias rails lag VCTRL by 60 to 100 ns (design notes 3.15).
+within 0.240 LSB of their STOP times with the latency constant of
+0.911 ns, and no word is made without a STOP. Of the back-to-back pair, the
+second STOP is not taken at slow and slow_cold, because the column is not
+ready again within one period there. The span is taken only from waves that
+reach tap 32 before the column's reset begins (10, 13, 13, 9 waves at typical,
+slow, slow_cold and fast), and its mean is 4011.3, 3994.8, 4002.3, 4009.9 ps (design notes 3.17).
 
-The worst spans at slow and slow_cold are waves that the column's reset
-slowed after the capture edge; every other wave spans 4011.6 to 4022.6 ps
-at every corner (design notes 3.17). The DNL samples start the loop at
-VCTRL = 1.24 V and run 12 periods; their worst, 0.426 LSB, is the
-counter-boundary bin of a sample whose loop had not settled by the STOP
-(span 4056.6 ps), and the other seven give 0.032 to 0.274 LSB. Power at
-typical is 2.358 mW, of which the loop takes 2.203 mW and the replica line
-alone about 1.76 mW (design notes 3.16).
+The lock run now lasts 650 ns after release (design notes 3.19). In its
+first CI run (commit b0d20fd) the settled static error at slow_cold was
+17.49 ps, over the limit, where the 420 ns run before it had read 0.40 ps
+while the loop was still creeping towards its balance. The charge pump's
+UP current is 4 % above its DN current now, which centres that balance
+(design notes 3.21). The loop locks at every corner, with 10.8, 0.7, 0.4, 32.3 %
+overshoot (typical, slow, slow_cold, fast), and the column's own bias rails
+settle within the same band at 401.32, 389.43, 317.43 ns; at fast they are still moving at
+the end of the run. The replica's error moves by 7.10, 7.49, 0.62, -13.86 ps while the column
+converts one event every other cycle (`activity_shift_ps`), against a 5 ps
+target.
 
-The CI run took 5575 s with nothing else on the machine. It ran from a
-clean clone with no `../shared` beside it, so signoff's lock check had
-nothing to compare (N/A); `signoff lock` against the locked files passes
-on the final commit. The four column
-benches took 66 to 75 minutes each (two ngspice a bench), and the eight dnl
-samples 8 to 10 minutes each, four at a time, beside the drawn line's
-configuration.
+The DNL samples start the loop at VCTRL = 1.24 V and run 12 periods, so
+their worst is the counter-boundary bin of a sample whose loop has not
+settled by the STOP. Power at typical is 2.3652 mW, of which the loop
+takes 2.2053 mW and the replica line alone about 1.76 mW (design notes
+3.16); the replica launched on alternate edges with a reference head of its
+own, which should bring power under the limit, is not built yet.
+
+The CI run on b0d20fd took 3670 s with nothing else on the machine, and
+at most eight ngspice ran at once, holding up to 19.8 GB together with
+everything else. Its four column benches took 50 to 52 minutes each (two
+ngspice a bench, the 650 ns lock run beside the event run), the eight dnl
+samples about 6 minutes each, four at a time, and the drawn line's
+configuration 16 minutes with four jobs, beside the event runs and the dnl
+samples. In the run on bac28aa the column benches took 53 to 58 minutes.
 
 ## 2 Operation
 
@@ -156,10 +163,11 @@ The reset switch charges the loop capacitor within 10 ns, but VCTRL follows
 it through the 100 kOhm zero resistor, and from an empty filter it comes
 within 10 mV of VDD in 73 to 118 ns over the four locked and four crossed
 corners (bench `reset`, design notes 3.18). The replica then starts at its
-minimum delay (START_PERIODS over the corners, lock runs of the CI run on
-CI_COMMIT, extracted line). After its release the loop is meant to settle
+minimum delay (0.51 to 0.91 periods over the corners, lock runs of the CI run
+on bac28aa, extracted line). After its release the loop is meant to settle
 within ±0.1 LSB of its final phase error in 550 ns, on the replica and on
-the column's own rails. LOCK_SENTENCE RST_N clears the launch and ready
+the column's own rails. In that run the replica settled in 385.32, 357.43, 285.43, 425.26 ns at
+typical, slow, slow_cold and fast. RST_N clears the launch and ready
 state, holds the parity at 0 and the line in reset, and keeps the clock gate
 open, so the samplers clear. Conversions are valid once the loop has
 settled. RST_N can be pulsed at any time without moving the lock, because
@@ -222,7 +230,7 @@ configuration has already ended), and prints both reports and
 `signoff/pending`. The drawn line's configuration runs its line bench three
 times over: once for its row, and once each for the planted layout fault
 and the clean copy that the fault is checked against. At most eight ngspice
-run at once, holding up to PEAK_GB GB together.
+run at once, holding up to 20 GB together.
 
 The project needs the machine's own tools: ngspice 45, xschem, the sky130A
 kit under `$PDK_ROOT`, Python 3, and `signoff`, the sign-off command.
