@@ -243,7 +243,11 @@ README, each with the run that made it.
        in ``signoff/pending``). ``lock_ns`` and ``overshoot_pct`` of the
        column bench's lock run at every corner in CI: on commit 0d72b9c
        lock in 317 and 265 ns at slow and slow_cold, none within 420 ns at
-       typical and fast (11.7 and 44.9 % overshoot).
+       typical and fast (11.7 and 44.9 % overshoot). With the 650 ns lock
+       run and the pump of design notes 3.21 (CI run on bac28aa): lock in
+       385.3, 357.4, 285.4 and 425.3 ns, overshoot 10.8, 0.7, 0.4 and
+       32.3 % (typical, slow, slow_cold, fast); fast is listed in
+       ``signoff/pending``.
    * - CR4
      - high
      - Lock was taken within ±25 ps of zero, so a static error above 25 ps
@@ -351,13 +355,15 @@ cases below.
    * - AR3
      - high
      - A short lock run cannot measure a lock between its end and 1000 ns.
-     - The lock run lasts 420 ns after release, the settled value comes
-       from its last 100 ns. A lock not reached by then has no lock time
-       (the bench prints ``lock_not_seen_in_ns`` in its place), so the row
-       fails and the bench does not. Printing the run's length there, as
-       first done, would have passed a 420 ns run against the 1000 ns
-       limit.
-     - Column bench, every corner, in CI.
+     - The lock run lasts 650 ns after release (420 ns until commit
+       b0d20fd), and the settled value comes from its last 100 ns. A lock
+       not reached by then has no lock time (the bench prints
+       ``lock_not_seen_in_ns`` in its place), so the row fails and the
+       bench does not. Printing the run's length there, as first done,
+       would have passed a short run against the 1000 ns limit.
+     - Column bench, every corner, in CI. The 420 ns run read the static
+       error at slow_cold while the loop still crept towards its balance
+       (design notes 3.21).
    * - AR4
      - high
      - Three ngspice a corner at four corners exhaust the 24 GB machine.
