@@ -42,12 +42,9 @@ column benches' lock runs had ended, `signoff run -j 4` on
 `signoff/tdc_line.toml` (DRC, LVS, bench `line` and the planted layout
 fault). Both configurations take the column line and its bias mirror
 extracted from the drawn layout (capacitance only); every other block is
-the schematic. The column rows of the table come from that run; its dnl
-samples, buffer runs and drawn line's configuration had not ended when this
-was written, so those three rows come from the clean-clone run on commit
-b0d20fd, which has the pump's earlier width (design notes 3.21) and which
-ended SIGNOFF PASS on `signoff/tdc_line.toml`, with the layout
-fault caught.
+the schematic. `signoff/tdc_line.toml` ended SIGNOFF PASS, with the layout
+fault caught. `signoff/tdc_column.toml` ended SIGNOFF OPEN: every failed
+row is in `signoff/pending`, and the planted buffer fault was caught.
 
 | Row | Limit | typical | slow | slow_cold | fast | Status |
 |---|---|---|---|---|---|---|
@@ -60,10 +57,10 @@ fault caught.
 | Lock from reset | ≤ 1000 ns | 385.32 | 357.43 | 285.43 | 425.26 | met |
 | Locked replica delay | 0.9 to 1.1 periods | 0.9997 | 0.9976 | 0.9991 | 0.9990 | met |
 | Power at 1 MS/s | ≤ 1.5 mW | 2.3652 | | | | open |
-| DNL, 8 mismatch samples (b0d20fd) | ≤ 0.75 LSB | | 0.426 | | | met |
-| Missing codes, 8 mismatch samples (b0d20fd) | 0 | | 0 | | | met |
-| Buffer phase margin (b0d20fd) | ≥ 60 deg | | | 73.8 | | met (73.8 to 77.8) |
-| Drawn line DNL, 8 mismatch samples (tdc_line, b0d20fd) | ≤ 0.75 LSB | | 0.027 | | | met (0.018 to 0.027) |
+| DNL, 8 mismatch samples | ≤ 0.75 LSB | | 0.554 | | | met (0.016 to 0.554) |
+| Missing codes, 8 mismatch samples | 0 | | 0 | | | met |
+| Buffer phase margin | ≥ 60 deg | | | 74.4 | | met (74.4 to 78.3) |
+| Drawn line DNL, 8 mismatch samples (tdc_line) | ≤ 0.75 LSB | | 0.027 | | | met (0.018 to 0.027) |
 | Model span, controller bench and reset, flow | | | | | | not built |
 
 The column converts at every corner: all 32 mid-bin events are decoded
@@ -87,7 +84,8 @@ converts one event every other cycle (`activity_shift_ps`), against a 5 ps
 target.
 
 The DNL samples start the loop at VCTRL = 1.24 V and run 12 periods, so
-their worst is the counter-boundary bin of a sample whose loop has not
+their worst (0.554 LSB, 0.426 LSB in the run on b0d20fd with the earlier
+pump width) is the counter-boundary bin of a sample whose loop has not
 settled by the STOP. Power at typical is 2.3652 mW, of which the loop
 takes 2.2053 mW and the replica line alone about 1.76 mW (design notes
 3.16); the replica launched on alternate edges with a reference head of its
@@ -99,7 +97,9 @@ everything else. Its four column benches took 50 to 52 minutes each (two
 ngspice a bench, the 650 ns lock run beside the event run), the eight dnl
 samples about 6 minutes each, four at a time, and the drawn line's
 configuration 16 minutes with four jobs, beside the event runs and the dnl
-samples. In the run on bac28aa the column benches took 53 to 58 minutes.
+samples. The run on bac28aa took 4190 s, its column benches 53 to 58
+minutes, and its drawn line's configuration 24 minutes beside them and the
+dnl samples.
 
 ## 2 Operation
 
