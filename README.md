@@ -156,16 +156,24 @@ The pins of `tdc_top`, the loop with one column, are listed below.
 | VDD_FE | supply | | front end |
 | VSS | ground | | |
 
+The four supply pins are one 1.8 V supply. VBN and VBP are made against
+VDD_LOOP, while the column's headers take their source from VDD_COL, so
+VDD_LOOP and VDD_COL must be one net, because any difference between them
+moves the column span.
+
 ### 2.2 Reset and lock
 
 With CLK running, LOOP_RST_N is held low for at least 120 ns after power-up.
 The reset switch charges the loop capacitor within 10 ns, but VCTRL follows
 it through the 100 kOhm zero resistor, and from an empty filter it comes
 within 10 mV of VDD in 73 to 118 ns over the four locked and four crossed
-corners (bench `reset`, design notes 3.18). The replica then starts at its
-minimum delay (0.51 to 0.91 periods over the corners, lock runs of the CI run
-on bac28aa, extracted line). After its release the loop is meant to settle
-within ±0.1 LSB of its final phase error in 550 ns, on the replica and on
+corners (bench `reset`, design notes 3.18). Once the supplies and the bias
+have settled, the replica starts at its minimum delay (0.51 to 0.91 periods
+over the corners, in lock runs of the CI run on bac28aa that start with the
+supplies up, extracted line). Right after a fast power-up ramp at slow_cold
+it can still be above one period when LOOP_RST_N is released. After its
+release the loop is meant to settle within ±0.1 LSB of its final phase
+error in 550 ns, on the replica and on
 the column's own rails. In that run the replica settled in 385.32, 357.43, 285.43, 425.26 ns at
 typical, slow, slow_cold and fast. RST_N clears the launch and ready
 state, holds the parity at 0 and the line in reset, and keeps the clock gate
