@@ -14,7 +14,7 @@ LOCKED   := typical slow slow_cold fast
 CROSSED  := fast_hot_low slow_cold_high slow_rc_low fast_rc_high
 SHORTEST := bias pump ctrl cp_buffer
 
-.PHONY: all netlists layout packages test signoff typical block crossed segment clean \
+.PHONY: all netlists layout packages test signoff typical clear block crossed segment clean \
         review-release review-step review-events step-error reset-lock-events
 
 all: netlists
@@ -55,6 +55,13 @@ signoff: netlists packages
 typical: netlists packages
 	@echo "column bench at typical: characterisation, then the lock and event runs in parallel"
 	signoff sim $(CONFIG) column --corner typical --out build/typical
+
+# STOPs on consecutive edges after a capture with the whole line high, on the
+# drawn line at the four locked corners; CI runs the same bench
+clear: netlists packages
+	@status=0; for corner in $(LOCKED); do \
+	    signoff sim $(CONFIG) clear --corner $$corner --out build/clear/$$corner || status=1; \
+	done; exit $$status
 
 # -----------------------------------------------------------------------------
 # Block benches, outside CI

@@ -193,7 +193,19 @@ def find_vctrl():
 # -----------------------------------------------------------------------------
 # Column path
 # -----------------------------------------------------------------------------
-def column_deck(vctrl, stop_time):
+def stop_source(stops, width=None):
+    """STOP edges at the given mid-swing times, each held high for width (the last for good without one)."""
+    if width is None and len(stops) > 1:
+        raise MeasureError("STOP pulses need a width")
+    points = [(0.0, 0.0)]
+    for stop in sorted(stops):
+        points += [(stop - EDGE / 2, 0.0), (stop + EDGE / 2, VDD)]
+        if width is not None:
+            points += [(stop + width - EDGE / 2, VDD), (stop + width + EDGE / 2, 0.0)]
+    return pwl(points)
+
+
+def column_deck(vctrl, stops, end=END, width=None, extra_saves=()):
     """Clock pin to spine and STOP pin to tap 0, with the loop's real clock path."""
     lines = ["* ctrl bench: column path", *includes(), "",
              "vdd vdd 0 {vdd}", f"vvctrl vctrl 0 {vctrl:.5f}", "xbias vctrl vbn_loop vbp_loop vdd 0 bias_gen",
@@ -210,14 +222,15 @@ def column_deck(vctrl, stop_time):
              f"rw_ck ck_loop ck {ROUTE_OHMS}", f"cw_ck ck 0 {ROUTE_CAP:.3e}"]
     lines += [f"cw_cnt{index} cnt{index} 0 {ROUTE_CAP:.3e}" for index in range(8)]
     lines += ["", "* STOP from a real edge",
-              f"vstop_src stop_src 0 {step_up(stop_time - EDGE / 2)}", f"rstop stop_src stop {SOURCE_OHMS}", "",
+              f"vstop_src stop_src 0 {stop_source(stops, width)}", f"rstop stop_src stop {SOURCE_OHMS}", "",
               "xctrl stop ck rst_n tap_q0 launch gclk reset par vdd 0 column_ctrl",
               "cw_stop stop 0 3f", "cw_launch launch 0 3f", "cw_gclk gclk 0 5f", "cw_reset reset 0 20f",
               f"xline launch reset gclk {TAP_PORTS} mon_in mon_out {CNT_PORTS} {CNT_Q_PORTS} par par_q vbn vbp vdd 0 tdc_line"]
     saves = ["v(clk)", "v(ck_loop)", "v(ck)", "v(gclk)", "v(stop)", "v(launch)", "v(reset)",
              "v(xctrl.ready)", "v(xctrl.enable)", "v(xline.pre0)", "v(xline.pre7)", "v(xline.ck0)"]
     saves += [f"v(xline.tap{index})" for index in range(33)] + [f"v(tap_q{index})" for index in range(33)]
-    lines += ["", ".option klu bypass=1", f".tran {STEP:.3e} {END:.3e}", ".save " + " ".join(saves),
+    saves += list(extra_saves)
+    lines += ["", ".option klu bypass=1", f".tran {STEP:.3e} {end:.3e}", ".save " + " ".join(saves),
               ".control", "set num_threads=1", "run", "write column.raw", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -382,7 +395,7 @@ def main():
 
     stop_time = clock_edge(CAPTURE_CYCLE) - STOP_LEAD
     with ThreadPoolExecutor(max_workers=int(os.environ.get("CTRL_JOBS", "1"))) as pool:
-        column = pool.submit(simulate, "column", column_deck(vctrl, stop_time))
+        column = pool.submit(simulate, "column", column_deck(vctrl, [stop_time]))
         sampler = pool.submit(simulate, "offset", offset_deck(vctrl))
         column.result()
         sampler.result()

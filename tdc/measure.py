@@ -52,6 +52,40 @@ def level_at(time, value, when):
     return np.interp(when, time, value)
 
 
+def clear_time(time, levels, start, end, level):
+    """Last instant in [start, end] at which any waveform is at or above level.
+
+    levels maps a node name to its values on 'time'. A node still above level
+    at 'end' gives 'end'. Returns (instant, node), or (start, None) when no
+    node is above level anywhere in the window.
+    """
+    if not levels:
+        raise MeasureError("no waveform to judge")
+    if not start < end:
+        raise MeasureError("the window must end after it starts")
+    latest, latest_node = start, None
+    for node, values in levels.items():
+        t, v = _checked(time, values)
+        if start < t[0] or end > t[-1]:
+            raise MeasureError(f"the window lies outside the waveform of {node}")
+        inside = (t > start) & (t < end)
+        window_t = np.concatenate(([start], t[inside], [end]))
+        window_v = np.concatenate(([np.interp(start, t, v)], v[inside], [np.interp(end, t, v)]))
+        above = np.nonzero(window_v >= level)[0]
+        if above.size == 0:
+            continue
+        last = above[-1]
+        if last == window_v.size - 1:
+            instant = end
+        else:
+            v0, v1 = window_v[last], window_v[last + 1]
+            t0, t1 = window_t[last], window_t[last + 1]
+            instant = t0 + (v0 - level) * (t1 - t0) / (v0 - v1)
+        if latest_node is None or instant > latest:
+            latest, latest_node = instant, node
+    return latest, latest_node
+
+
 # -----------------------------------------------------------------------------
 # Span and linearity from tap crossing times
 # -----------------------------------------------------------------------------

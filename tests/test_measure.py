@@ -33,6 +33,40 @@ def test_falling_crossing_is_told_from_rising():
     assert measure.crossings(time, value, 0.5, "rise") == pytest.approx([3.5])
 
 
+def test_clear_time_is_the_last_fall_below_the_level():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0])
+    early = np.array([1.0, 0.0, 0.0, 0.0, 0.0, 0.0])
+    late = np.array([1.0, 1.0, 1.0, 0.0, 0.0, 0.0])
+    for levels in ({"early": early, "late": late}, {"late": late, "early": early}):
+        instant, node = measure.clear_time(time, levels, 0.5, 4.5, 0.1)
+        assert instant == pytest.approx(2.9)
+        assert node == "late"
+
+
+def test_clear_time_counts_a_node_that_rises_again():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    relapse = np.array([1.0, 0.0, 0.0, 1.0, 1.0])
+    assert measure.clear_time(time, {"tap16": relapse}, 0.0, 3.5, 0.5) == (3.5, "tap16")
+    assert measure.clear_time(time, {"tap16": relapse}, 0.0, 1.8, 0.5) == (pytest.approx(0.5), "tap16")
+
+
+def test_clear_time_of_a_clear_window_is_its_start():
+    time = np.array([0.0, 1.0, 2.0])
+    assert measure.clear_time(time, {"tap0": np.zeros(3)}, 0.5, 1.5, 0.1) == (0.5, None)
+
+
+def test_clear_time_refuses_missing_or_garbled_input():
+    time = np.array([0.0, 1.0, 2.0])
+    with pytest.raises(MeasureError):
+        measure.clear_time(time, {}, 0.0, 1.0, 0.1)
+    with pytest.raises(MeasureError):
+        measure.clear_time(time, {"tap0": np.array([0.0, np.nan, 0.0])}, 0.0, 1.0, 0.1)
+    with pytest.raises(MeasureError):
+        measure.clear_time(time, {"tap0": np.zeros(3)}, 0.0, 3.0, 0.1)
+    with pytest.raises(MeasureError):
+        measure.clear_time(time, {"tap0": np.zeros(3)}, 1.0, 1.0, 0.1)
+
+
 def test_garbled_waveform_fails():
     with pytest.raises(MeasureError):
         measure.crossings([0.0, 1.0, np.nan], [0.0, 1.0, 1.0], 0.5)
