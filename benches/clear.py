@@ -2,10 +2,17 @@
 # =============================================================================
 # clear.py  line clearing between STOPs on consecutive edges
 # =============================================================================
-# Each pair is a STOP 31.5 LSB ahead of a capture edge, which leaves the
+# Each pair is a STOP 30.5 LSB ahead of a capture edge, which leaves the
 # whole line high when RESET comes, then one just ahead of the next edge.
 # The second STOP may be lost, but a word it makes must decode within 1 LSB,
 # and every node of the line must be low before ready returns.
+#
+# The first STOP is not placed at 31.5 LSB, because there tap 0 comes within
+# about 30 ps of the previous edge's decision at slow_cold, that edge takes
+# it with n = 0, and the line is only part high when RESET comes. The bench
+# fails if any pair does not have every line node high at RESET. Its bias is
+# open loop, so the first words are printed but not judged here. The column
+# bench judges every code with the loop closed.
 
 import sys
 from pathlib import Path
@@ -26,13 +33,14 @@ from tdc.measure import MeasureError  # noqa: E402
 PERIOD = ctrl.PERIOD
 LSB = PERIOD / 32
 LATENCY = 0.911e-9          # the conversion constant of the column's decode
-FIRST_LEAD = 31.5           # LSB, the whole line is high at capture
+FIRST_LEAD = 30.5           # LSB, the wave passes tap 32 before RESET
 SECOND_LEADS = (0.1, 0.3, 0.5)
 FIRST_CYCLE = 2
 PAIR_CYCLES = 4             # two idle edges between pairs
 STOP_WIDTH = 2.0e-9
-SAMPLE_DELAY = 0.8e-9       # sampler outputs read this long after the tap 0 clock pin
+SAMPLE_AT = 0.75            # sampler outputs read this share of a period after the clock pin edge
 CLEAR_LEVEL = 0.1           # share of VDD below which a line node is clear
+HIGH_LEVEL = 0.9            # share of VDD above which a line node is high
 TOLERANCE = 1.0             # LSB
 
 VDD = ctrl.VDD
@@ -66,35 +74,48 @@ def level(vectors, name, when):
 
 
 def captured_events(vectors):
-    """Words by the decode rule at every gated edge, with the counter each captured."""
+    """Words by the decode rule at every gated edge, the counter each captured, and undecided samples.
+
+    The outputs are read three quarters of a period after the clock pin
+    edge, as the column bench reads them, because at slow_cold the drawn
+    spine's slow edge leaves a sampler output still rising 0.8 ns after it.
+    """
     clocks = ctrl.rising(vectors, "clk")
-    samples, counters = [], {}
+    samples, counters, undecided = [], {}, 0
     for pin in ctrl.rising(vectors, "xline.ck0"):
-        if pin + SAMPLE_DELAY > vectors["time"][-1]:
-            break
         edge = float(clocks[clocks < pin][-1])
-        when = pin + SAMPLE_DELAY
-        taps = decode.logic([level(vectors, f"tap_q{index}", when) for index in range(33)], VDD)
-        counter = decode.integer(decode.logic([level(vectors, f"cnt_q{index}", when) for index in range(8)], VDD))
-        parity = int(decode.logic([level(vectors, "par_q", when)], VDD)[0])
+        when = edge + SAMPLE_AT * PERIOD
+        if when > vectors["time"][-1]:
+            break
+        try:
+            taps = decode.logic([level(vectors, f"tap_q{index}", when) for index in range(33)], VDD)
+            counter = decode.integer(decode.logic([level(vectors, f"cnt_q{index}", when) for index in range(8)],
+                                                  VDD))
+            parity = int(decode.logic([level(vectors, "par_q", when)], VDD)[0])
+        except MeasureError:
+            undecided += 1
+            continue
         samples.append((edge, taps[0], parity, counter, taps[1:]))
         counters[edge] = counter
     events = decode.select_events(samples)
-    return events, [counters[edge] for edge, _ in events]
+    return events, [counters[edge] for edge, _ in events], undecided
 
 
 def clear_margins(vectors):
     """Ready's return less the instant the last line node fell below the clear level, each pair."""
-    resets = ctrl.rising(vectors, "reset")
+    resets = measure.crossings(vectors["time"], vectors["v(reset)"], CLEAR_LEVEL * VDD, "rise")
     launches = ctrl.rising(vectors, "launch")
     readies = ctrl.rising(vectors, "xctrl.ready")
     nodes = {node: vectors[f"v(xline.{node})"] for node in NODES if f"v(xline.{node})" in vectors}
     if len(nodes) != len(NODES):
         raise MeasureError("the run did not save every node of the line")
     margins, high = [], []
-    for first, _ in pair_cycles():
+    for index, (first, _) in enumerate(pair_cycles()):
         edge = ctrl.clock_edge(first)
         reset = ctrl.first_after(resets, edge, "RESET")
+        full = [measure.level_at(vectors["time"], values, reset)[0] >= HIGH_LEVEL * VDD for values in nodes.values()]
+        if not all(full):
+            raise MeasureError(f"pair {index}: {full.count(False)} line nodes were not high when RESET rose")
         ready = ctrl.first_after(readies, reset, "ready")
         later = launches[launches > reset]
         end = float(later[0]) if later.size else float(vectors["time"][-1])
@@ -116,18 +137,19 @@ def main():
     ctrl.simulate("column", ctrl.column_deck(vctrl, stops, end, STOP_WIDTH, SAVES))
     vectors = raw.read(ctrl.FOLDER / "column.raw")
 
-    events, counters = captured_events(vectors)
+    events, counters, undecided = captured_events(vectors)
     outcomes, spurious = decode.stop_outcomes(events, stops, counters, LATENCY, LSB, tolerance=TOLERANCE)
-    wrong = spurious
-    for index, ((first, first_error), (second, second_error)) in enumerate(zip(outcomes[::2], outcomes[1::2])):
+    wrong = spurious + undecided
+    for index, ((_, first_error), (_, second_error)) in enumerate(zip(outcomes[::2], outcomes[1::2])):
         if first_error is None:
             raise MeasureError(f"the first STOP of pair {index} made no word")
         print(f"first_error_lsb_{index} = {first_error:.3f}")
         print(f"second_taken_{index} = {int(second_error is not None)}")
         if second_error is not None:
             print(f"second_error_lsb_{index} = {second_error:.3f}")
-        wrong += sum(error is not None and error > TOLERANCE for error in (first_error, second_error))
+            wrong += int(second_error > TOLERANCE)
     print(f"spurious_words = {spurious}")
+    print(f"undecided_samples = {undecided}")
     print(f"wrong_words = {wrong}")
 
     margins, high = clear_margins(vectors)

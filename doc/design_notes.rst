@@ -175,12 +175,9 @@ crossed corners with ``make block BENCH=name`` (``pump``, ``bias``,
    device left at 0.6 um, bench ``ctrl`` on the drawn line showed RESET
    ending 76 ps (typical) and 22 ps (slow) before the line had cleared, so
    the line cleared by ripple from the falling launch and the column was
-   ready again with taps still high. The reset device is 1.1 um now, 1.8
-   times as wide as before, like the header. A scratch run at typical with
-   it cleared every tap together 432 ps before RESET ended, for about 1 %
-   more tap delay. Bench ``ctrl`` with the new device on the drawn line
-   gives a clearing margin of 427 ps (typical), 324 ps (slow), 509 ps
-   (slow_cold) and 331 ps (fast).
+   ready again with taps still high. The device then went to 1.1 um, which
+   bench ``ctrl`` judged by tap 0 and the pre-delay driver alone. Note 2.13
+   gives the failure that this width left, and the fix now in the design.
 
 2.12 Latency on the drawn line
    The conversion latency fell from 1001 ps on the schematic line to 918 ps
@@ -188,10 +185,63 @@ crossed corners with ``make block BENCH=name`` (``pump``, ``bias``,
    spine's wiring (288 ps against 163 ps) and the spine is not on the
    locked bias. The first extracted CI run kept the schematic's constant of
    1.005 ns, so every word came out one code low against the STOP pin.
-   With the wider reset device the latency is 916 ps (typical), 898 ps
-   (slow), 871 ps (slow_cold) and 951 ps (fast), so the constant is
-   0.911 ns now and every corner lies within 40 ps of it, at the edge of
-   the target. Tracking the spine buffer would narrow the spread.
+   With the reset device of note 2.13, bench ``ctrl`` (``make block
+   BENCH=ctrl`` at the locked corners, extracted line and bias_gen) gives
+   909 ps (typical), 901 ps (slow), 878 ps (slow_cold) and 938 ps (fast),
+   so the constant of 0.911 ns lies within 33 ps of every corner. Tracking
+   the spine buffer would narrow the spread.
+
+2.13 Line left high after a capture with the whole line high
+   Bench ``clear`` (``make clear``, extracted line and bias_gen, VCTRL from
+   the bench's one-period search) takes a STOP that fills the line before
+   RESET and one 0.1, 0.3 or 0.5 LSB ahead of the next edge. With the reset
+   device at 1.1 um, its first run at slow (first STOP 31.5 LSB ahead of
+   its edge) took every second STOP with taps 16 to 32 still high and
+   decoded it 13.98 to 14.38 LSB off, and all 33 taps were above 10 % of
+   VDD when ready returned. At the slow lock bias the ratioed device held
+   the taps at mid-rail against the starved header. The next cell's first
+   stage then never saw a low input, its X node stayed low, its header
+   switch stayed on, and the taps went high again when RESET fell. Only a
+   falling ripple from the head of the line, one cell at a time, cleared
+   them.
+
+   Scratch runs of the same deck at slow, with the device's width changed
+   in the extracted netlist, gave the line clear before ready by 202, 271
+   and 281 ps at 1.6, 2.2 and 3.0 um with VCTRL at the bench's 1.2457 V.
+   With VCTRL at VDD, the strongest bias the loop can apply, 1.1 um left
+   taps high at the next launch, while 1.6 and 2.2 um cleared the line 182
+   and 279 ps before ready. The device is 2.2 um now, the width of M7, so
+   the reset wins at any bias, at the cost of 1.1 um more drain junction on
+   every tap. The line alone at VCTRL = VDD at slow (extracted, 5 ps step)
+   spans 3698 ps against 3606 ps with the 1.1 um device, still below one
+   period. A PMOS on X driven by an inverted reset would cut the header
+   without loading the taps, but it needs a second reset strap through all
+   41 cells. Holding ready until the line is clear would leave the column
+   blind while a ripple crosses the line.
+
+   With the 2.2 um device, bench ``clear`` (``make clear``) gives no wrong
+   or spurious word and no undecided sample at the four locked corners,
+   and the line is clear 214.9, 263.1, 268.2 and 152.0 ps before ready
+   returns (typical, slow, slow_cold, fast). Every second STOP is taken and
+   decoded within 0.98 LSB. At slow_cold the STOP 0.5 LSB ahead of its edge
+   reads n = 1 (0.978 LSB), because the bench's bias is open loop and the
+   latency there is 33 ps under the constant. The first STOP is 30.5 LSB
+   ahead of its edge, because at 31.5 LSB tap 0 came within about 30 ps of
+   the previous edge's decision at slow_cold, where that edge took it with
+   n = 0 and the line was only part high at RESET. The bench fails if any
+   pair does not have every line node high at RESET. The same bench on the
+   extracted netlist of the 1.1 um device at slow still gives three wrong
+   words (13.98 to 14.38 LSB) and line nodes still high at the next
+   launch, 827.7 ps after ready.
+
+   The first words are printed but not judged. In the open-loop run the
+   first wave is the slowest at every corner (its pre-delay takes 884.6 ps
+   against 852.0 ps for the third wave at fast, 850.6 against 847.5 ps at
+   slow_cold), so at fast the first pair's first word reads 1.023 LSB off.
+   The cause of that settling is not established. The whole-column bench
+   judges every code with the loop closed. Bench ``ctrl`` gives the column
+   ready again 1.87, 2.59, 2.70 and 1.45 ns after the capture edge
+   (typical, slow, slow_cold, fast).
 
 3 Delay cell and bias generator
 -------------------------------
@@ -463,10 +513,12 @@ wire), at the four corners and at ff, 1.7 V, 85 C.
    event waveforms, the three long spans (4822.9 and 4095.5 ps at slow,
    4045.0 ps at slow_cold) are waves that reached tap 32 1.3 to 2.2 ns
    after their capture edge, once the column's reset had begun: at slow
-   and slow_cold the ratioed reset device does not stop a wave in flight,
-   and the wave goes on at a reduced speed and clears by ripple. Every wave
-   that reached tap 32 within 1.17 ns of its capture edge spans 4011.6 to
-   4022.6 ps, at all four corners. The captured words are not affected.
+   and slow_cold the 1.1 um reset device of that time did not stop a wave
+   in flight, and the wave went on at a reduced speed and cleared by
+   ripple. Every wave that reached tap 32 within 1.17 ns of its capture
+   edge spans 4011.6 to 4022.6 ps, at all four corners. The reset device
+   of note 2.13 wins against the header of a cell whose input is high, as
+   a cell at the front of a wave is, so RESET now stops a wave in flight.
 
    The bench now takes the span only from waves that reach tap 32 before
    the column's RESET has risen to 10 % of VDD after their launch, and it

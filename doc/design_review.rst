@@ -469,3 +469,28 @@ yet, so the status column says which parts of each fix are in the design.
        0.027 LSB for the clean line (design notes 4.10).
      - Fault entry ``line_tap_detour`` in ``signoff/tdc_line.toml``, in
        CI.
+
+6 Findings of the whole-column runs
+-----------------------------------
+
+The fault below was found by a run of the whole IP on the drawn line, after
+the reviews above. It is given with its fix and the bench that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 6 34 27 28
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, and status
+   * - WC1
+     - high
+     - At slow, a STOP on the edge after a capture with the whole line high
+       decoded 14 LSB off, because the 1.1 um reset device left the taps at
+       mid-rail.
+     - Reset device at 2.2 um, which wins against the header at any bias
+       (design notes 2.13).
+     - Bench ``clear`` at every corner (``pair_wrong_words``,
+       ``line_clear_margin``), in CI.

@@ -93,7 +93,7 @@ C {lab_pin.sym} 420 150 0 0 {name=l32 lab=VSS}
 T {OUT fall, current of M5} 460 110 0 0 0.2 0.2 {}
 
 T {Reset} 660 -100 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=M9 W=1.1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=M9 W=2.2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 680 0 0 0 {name=l33 lab=RESET}
 C {lab_pin.sym} 720 -30 0 0 {name=l34 lab=OUT}
 C {lab_pin.sym} 720 0 0 0 {name=l35 lab=VSS}
@@ -102,8 +102,9 @@ T {Ratioed: pulls OUT low against the
 starved header until X rises one stage
 later. A series reset PMOS in the pull-up
 cost too much launch delay at ss, 1.7 V.
-Widened with the header: at 0.6 um it lost
-the fight at the typical lock bias and the
-line cleared by ripple after RESET ended.
-At VCTRL = VDD it still loses the fight and
-the line clears by ripple in about 1.7 ns} 760 -20 0 0 0.2 0.2 {}
+Sized to win against the header at
+VCTRL = VDD at ss, 1.7 V, 85 C with the
+whole line high, so every tap clears
+together whatever the bias. At 1.1 um
+the taps stopped at mid-rail at the slow
+lock bias and came back high} 760 -20 0 0 0.2 0.2 {}

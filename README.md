@@ -112,9 +112,12 @@ taps. The loop locks those cells like the rest, so the conversion latency
 tracks the clock path. Every cell is a non-inverting pair of starved
 inverters, so every tap rises and every sampler sees a rising D. The first
 gated clock edge at which tap 0 is high freezes the 33 taps, the counter and
-a launch-parity bit together. A reset pulse of about 1 ns then clears the
-line, the pre-delay and the launch flip-flop, and the gate stays open for
-one more edge, so the samplers idle on a cleared line with tap 0 low.
+a launch-parity bit together. A reset pulse of 0.5 to 1.0 ns then clears
+the line, the pre-delay and the launch flip-flop. The reset device of each
+cell wins against its starved header at any bias, so every tap falls
+together and the whole line is low before ready returns (bench `clear`,
+design notes 2.13). The gate stays open for one more edge, so the samplers
+idle on a cleared line with tap 0 low.
 
 A sample is taken when its parity differs from the last one taken and tap 0
 is high. The fine count n is the number of taps 1 to 32 that are high, and the
@@ -123,8 +126,11 @@ tap 0 just misses is taken one edge later with n = 32, which gives the same
 word, so the counter boundary needs no special case. The counter changes on
 the falling clock edge. The conversion latency, from the STOP pin to the
 equivalent CLK pin instant, is 0.911 ns at every corner (block bench `ctrl`
-on the drawn line, 871 to 951 ps over the four locked corners; 984 to
-1026 ps on the schematic line).
+on the drawn line, 878 to 938 ps over the four locked corners; 984 to
+1026 ps on the schematic line before the line was drawn). The column is
+ready again 1.45 ns (fast) to 2.70 ns (slow_cold) after the capture edge
+(bench `ctrl`), so a STOP on the next edge can be lost at slow, and STOPs
+one every other cycle are always in time.
 
 The loop launches the replica line on every clock edge and compares its tap 0
 and tap 32 monitors in a tri-state detector. Taps 1 to 31 carry bare gate
@@ -216,6 +222,10 @@ with `$PYTHON_EXE`, the Python that has the klayout module, and `make
 netlists` builds it too. `$PYTHON_EXE layout/tdc_line.py --out FILE --png
 doc/img` also redraws the pictures in `doc/img/`.
 
+`make clear` runs bench `clear` of `signoff/tdc_column.toml` at the four
+locked corners, one after another (about 10 minutes each), into
+`build/clear/`. CI runs the same bench.
+
 Block benches run outside CI: `make block BENCH=name` runs one at the four
 locked and four crossed corners (`pump`, `bias`, `reset`, `loop`, `ctrl`,
 `segment`, `frontend`), `make crossed` runs each block's shortest
@@ -254,7 +264,7 @@ all that failed stands in `signoff/pending`, with its reason.
 |---|---|
 | `xschem/` | leaf schematics: starved_cell, bias_gen, pfd, charge_pump, cp_buffer, spad_frontend |
 | `spice/` | hand-written SPICE: tdc_line, counter, column_ctrl, and the levels tdc_loop, tdc_column, tdc_top |
-| `benches/` | sign-off benches: `column.py` (whole IP), `dnl.sp` with `dnl_post.py`, `cp_buffer.sp`, `line.py` (the line and its bias mirror alone, for `signoff/tdc_line.toml`); block benches in `blocks.toml` (`pump.sp`, `bias.sp`, `reset.sp`, `loop.py`, `ctrl.py`, `segment.sp`, `frontend.sp`) and the review runs (`review.py`); the bench SPAD model |
+| `benches/` | sign-off benches: `column.py` (whole IP), `dnl.sp` with `dnl_post.py`, `cp_buffer.sp`, `clear.py` (STOPs on consecutive edges after a capture with the whole line high), `line.py` (the line and its bias mirror alone, for `signoff/tdc_line.toml`); block benches in `blocks.toml` (`pump.sp`, `bias.sp`, `reset.sp`, `loop.py`, `ctrl.py`, `segment.sp`, `frontend.sp`) and the review runs (`review.py`); the bench SPAD model |
 | `tdc/` | measurement code: crossings, span, DNL, INL, lock settling, phase error, power (`measure.py`); conversion rule, event selection and scoring (`decode.py`); raw-file reader |
 | `tests/` | pytest cases of the measurement code; `tests/faults/` holds the planted faults |
 | `signoff/` | sign-off configuration, locked limits, pending list |
