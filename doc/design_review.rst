@@ -487,10 +487,7 @@ the reviews above. It is given with its fix and the bench that covers it.
      - Covered by, and status
    * - WC1
      - high
-     - At slow, a STOP on the edge after a capture with the whole line high
-       decoded 14 LSB off, because the 1.1 um reset device left the taps at
-       mid-rail.
-     - Reset device at 2.2 um, which wins against the header at any bias
-       (design notes 2.13).
-     - Bench ``clear`` at every corner (``pair_wrong_words``,
-       ``line_clear_margin``), in CI.
+     - At slow, a STOP on the edge after a full-line capture decoded 14 LSB
+       off, because the 1.1 um reset device left taps at mid-rail.
+     - Reset device at 2.2 um (design notes 2.13).
+     - Bench ``clear``, every corner, in CI.
