@@ -11,8 +11,8 @@
 .include models/spad.spice
 
 .param period=4n edge=100p
-* near the loop's lock value at slow (1.250 V, lock run of the column bench on the drawn line)
-.param vctrl_start=1.24
+* near the loop's lock value at slow (1.320 V, lock run of the column bench on the drawn line)
+.param vctrl_start=1.32
 .param settle=12
 .param tstop='settle*period + 1.3n'
 

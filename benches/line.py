@@ -42,7 +42,8 @@ RUN_END = 15.5e-9           # the judged launch, its pre-delay and a span up to 
 # -----------------------------------------------------------------------------
 SWEEP_VCTRL = (0.6, 0.8, 1.0, 1.25)   # and VDD, the line's fastest
 SPAN_TOLERANCE = 1e-12      # 0.008 LSB in the counter-boundary bin
-MAX_STEPS = 6
+MAX_STEPS = 10
+SECANT_STEPS = 3            # then halves of the judged bracket
 
 # A fast line can cross one period between two sweep points, or below the
 # lowest, while a point below the crossing is too slow for the sweep run. The
@@ -186,6 +187,9 @@ def next_control(points, target, steps=()):
     stays inside the bracket. The sweep's spans are of the first launch, a
     few picoseconds apart from the judged one, so a bracket held at a sweep
     point creeps up on the target where the curve bends near its flat top.
+    From SECANT_STEPS judged steps on, the midpoint of the closest bracket
+    that they form is taken, because near the flat top the judged span
+    reads a picosecond or two off a smooth curve and the secant wanders.
     """
     slower = [(vctrl, span) for vctrl, span in points if np.isfinite(span) and span > target]
     faster = [(vctrl, span) for vctrl, span in points if np.isfinite(span) and span < target]
@@ -195,6 +199,13 @@ def next_control(points, target, steps=()):
     below, above = max(slower), min(faster)
     if not below[0] < above[0]:
         raise MeasureError("the line does not speed up as VCTRL rises")
+    if len(steps) >= SECANT_STEPS:
+        judged_slower = [(vctrl, span) for vctrl, span in steps if span > target]
+        judged_faster = [(vctrl, span) for vctrl, span in steps if span < target]
+        if judged_slower and judged_faster:
+            low, high = max(judged_slower)[0], min(judged_faster)[0]
+            if low < high:
+                return (low + high) / 2
     if len(steps) >= 2:
         (first, first_span), (last, last_span) = steps[-2:]
         change = 1.0 / last_span - 1.0 / first_span

@@ -793,6 +793,29 @@ wire), at the four corners and at ff, 1.7 V, 85 C.
    extracted), and the clean line 0.018 to 0.027 LSB in one to three
    steps.
 
+4.11 Line bench search on a rough span near the flat top
+   With the 2.2 um reset device of note 2.13, the line with the planted
+   tap detour locks at 1.47 to 1.49 V at slow, where its judged span moves
+   about 1.3 ps per mV and reads a picosecond or two off a smooth curve
+   (4002.88 ps at 1.4808 V, 3992.33 ps at 1.4889 V, then 4001.59 ps at
+   1.4830 V). In the clean-clone CI run on commit 6e35f58, two of the fault's
+   eight samples did not come within 1 ps in six secant steps, so the
+   fault read as not caught. From the third judged step the search now
+   halves the closest bracket that its judged steps form, for up to ten
+   steps. The two samples then came within 1 ps in eight and six steps
+   (1.1023 and 1.1020 LSB, bench ``line`` at slow on that run's patched
+   extraction).
+
+4.12 DNL samples started away from the lock
+   The same CI run read the DNL at slow as 0.616 to 0.985 LSB over the
+   eight samples, against 0.016 to 0.554 LSB before, with the loop still
+   57 to 183 ps off when the STOP came. The wider reset device moved the
+   lock at slow from 1.25 V to 1.32 V (lock run of the column bench), and
+   the samples still started at 1.24 V and took the STOP after 12
+   periods. They start at 1.32 V now. The eight samples then gave 0.023
+   to 0.168 LSB with no missing code, with the loop 3.8 to 59.2 ps off
+   at the STOP (bench ``dnl`` at slow, extracted line and bias_gen).
+
 5 Crossed corners
 -----------------
 

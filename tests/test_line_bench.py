@@ -169,6 +169,23 @@ def test_next_control_keeps_the_bracket_when_the_secant_leaves_it():
     assert line.next_control(points, PERIOD, points[2:]) == pytest.approx(line.next_control(points, PERIOD))
 
 
+def test_next_control_halves_the_judged_bracket_from_the_third_step():
+    points = [(1.0, 4.4e-9), (1.8, 3.8e-9)]
+    steps = [(1.473, 4.00563e-9), (1.481, 4.00288e-9), (1.489, 3.99233e-9)]
+    assert line.next_control(points + steps, PERIOD, steps) == pytest.approx(1.485)
+    assert line.next_control(points + steps[::-1], PERIOD, steps[::-1]) == pytest.approx(1.485)
+    assert line.next_control(points + steps[:2], PERIOD, steps[:2]) != pytest.approx(1.485)
+
+
+def test_search_converges_on_a_span_that_reads_off_a_smooth_curve():
+    def rough(vctrl):
+        return flat_top_span(vctrl) + 1.5e-12 * np.sin(vctrl * 2.1e4)
+
+    vctrl, span, steps, _ = line.search(sweep_of(rough), rough, SWEEP)
+    assert abs(span - PERIOD) <= line.SPAN_TOLERANCE
+    assert steps <= line.MAX_STEPS
+
+
 def test_search_converges_when_the_judged_launch_reads_apart_from_the_sweep():
     for offset in (-20e-12, 10e-12):
         def judged(vctrl):
