@@ -224,14 +224,14 @@ crossed corners with ``make block BENCH=name`` (``pump``, ``bias``,
    and the line is clear 214.9, 263.1, 268.2 and 152.0 ps before ready
    returns (typical, slow, slow_cold, fast). Every second STOP is taken and
    decoded within 0.98 LSB. At slow_cold the STOP 0.5 LSB ahead of its edge
-   reads n = 1 (0.978 LSB), because the bench's bias is open loop and the
-   latency there is 33 ps under the constant. The first STOP is 30.5 LSB
-   ahead of its edge, because at 31.5 LSB tap 0 came within about 30 ps of
-   the previous edge's decision at slow_cold, where that edge took it with
-   n = 0 and the line was only part high at RESET. The bench fails if any
-   pair does not have every line node high at RESET. The same bench on the
-   extracted netlist of the 1.1 um device at slow still gives three wrong
-   words (13.98 to 14.38 LSB) and line nodes still high at the next
+   reads n = 1 (0.978 LSB). The latency there is 33 ps under the constant
+   (bench ``ctrl``), and the bench's bias is open loop. The first STOP is
+   30.5 LSB ahead of its edge, because at 31.5 LSB tap 0 came within about
+   30 ps of the previous edge's decision at slow_cold, where that edge took
+   it with n = 0 and the line was only part high at RESET. The bench fails
+   if any pair does not have every line node high at RESET. The same bench
+   on the extracted netlist of the 1.1 um device at slow still gives three
+   wrong words (13.98 to 14.38 LSB) and line nodes still high at the next
    launch, 827.7 ps after ready.
 
    The first words are printed but not judged. In the open-loop run the
