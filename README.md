@@ -36,70 +36,72 @@ voltages (VBN, VBP) reach the column. No figure is trimmed or calibrated.
 ## 1 Results
 
 The figures below come from the clean-clone run of `.ci/run` on commit
-bac28aa, which ran `signoff run -j 4` on `signoff/tdc_column.toml` (benches
-`column`, `dnl` and `cp_buffer`, and the planted buffer fault) and, once the
-column benches' lock runs had ended, `signoff run -j 4` on
+370d88c, which ran `signoff run -j 4` on `signoff/tdc_column.toml` (benches
+`column`, `dnl`, `cp_buffer` and `clear`, and the planted buffer fault)
+and, once the column benches' lock runs had ended, `signoff run -j 4` on
 `signoff/tdc_line.toml` (DRC, LVS, bench `line` and the planted layout
 fault). Both configurations take the column line and its bias mirror
 extracted from the drawn layout (capacitance only); every other block is
-the schematic. `signoff/tdc_line.toml` ended SIGNOFF PASS, with the layout
-fault caught. `signoff/tdc_column.toml` ended SIGNOFF OPEN: every failed
-row is in `signoff/pending`, and the planted buffer fault was caught.
+the schematic. `signoff/tdc_line.toml` ended SIGNOFF PASS, with the
+layout fault caught. `signoff/tdc_column.toml` ended SIGNOFF OPEN: every
+failed row is in `signoff/pending`, and the planted buffer fault was
+caught.
 
 | Row | Limit | typical | slow | slow_cold | fast | Status |
 |---|---|---|---|---|---|---|
 | Whole column at typical, worst decode error (function_typical) | ≤ 1 LSB | 0.198 | | | | met |
-| Whole column, worst decode error | ≤ 1 LSB | 0.198 | 0.225 | 0.240 | 0.181 | met |
+| Whole column, worst decode error | ≤ 1 LSB | 0.198 | 0.225 | 0.242 | 0.181 | met |
 | Whole column, events decoded of 32 | 32 | 32 | 32 | 32 | 32 | met |
 | Words with no STOP (project row) | 0 | 0 | 0 | 0 | 0 | met |
-| Column span, tap 0 to tap 32 | 3975 to 4025 ps | 4013.1 | 3993.7 | 4003.4 | 4012.9 | met |
-| DLL static phase error | ≤ 15 ps | 1.14 | 9.54 | 3.46 | 4.13 | met |
-| Lock from reset | ≤ 1000 ns | 385.32 | 357.43 | 285.43 | 425.26 | met |
-| Locked replica delay | 0.9 to 1.1 periods | 0.9997 | 0.9976 | 0.9991 | 0.9990 | met |
-| Power at 1 MS/s | ≤ 1.5 mW | 2.3652 | | | | open |
-| DNL, 8 mismatch samples | ≤ 0.75 LSB | | 0.554 | | | met (0.016 to 0.554) |
+| STOP on the edge after a full-line capture, wrong words (project row) | 0 | 0 | 0 | 0 | 0 | met |
+| Line clear before ready returns (project row) | ≥ 0 ps | 214.9 | 263.1 | 268.2 | 152.0 | met |
+| Column span, tap 0 to tap 32 | 3975 to 4025 ps | 4010.0 | 3993.8 | 4003.1 | 4009.6 | met |
+| DLL static phase error | ≤ 15 ps | 1.28 | 8.51 | 2.03 | 4.29 | met |
+| Lock from reset | ≤ 1000 ns | 285.32 | 401.43 | 325.43 | 533.27 | met |
+| Locked replica delay | 0.9 to 1.1 periods | 0.9997 | 0.9979 | 0.9995 | 0.9989 | met |
+| Power at 1 MS/s | ≤ 1.5 mW | 2.4044 | | | | open |
+| DNL, 8 mismatch samples | ≤ 0.75 LSB | | 0.168 | | | met (0.023 to 0.168) |
 | Missing codes, 8 mismatch samples | 0 | | 0 | | | met |
 | Buffer phase margin | ≥ 60 deg | | | 74.4 | | met (74.4 to 78.3) |
-| Drawn line DNL, 8 mismatch samples (tdc_line) | ≤ 0.75 LSB | | 0.027 | | | met (0.018 to 0.027) |
+| Drawn line DNL, 8 mismatch samples (tdc_line) | ≤ 0.75 LSB | | 0.023 | | | met (0.014 to 0.023) |
 | Model span, controller bench and reset, flow | | | | | | not built |
 
 The column converts at every corner: all 32 mid-bin events are decoded
-within 0.240 LSB of their STOP times with the latency constant of
+within 0.242 LSB of their STOP times with the latency constant of
 0.911 ns, and no word is made without a STOP. Of the back-to-back pair, the
 second STOP is not taken at slow and slow_cold, because the column is not
-ready again within one period there. The span is taken only from waves that
-reach tap 32 before the column's reset begins (10, 13, 13, 9 waves at typical,
-slow, slow_cold and fast), and its mean is 4011.3, 3994.8, 4002.3, 4009.9 ps (design notes 3.17).
+ready again within one period there. After a capture with the whole line
+high, every line node is below 10 % of VDD before ready returns, and a STOP
+0.1 to 0.5 LSB ahead of the next edge is taken and decoded within 0.98 LSB
+at every corner (bench `clear`, design notes 2.13). The span is taken only
+from waves that reach tap 32 before the column's reset begins (10, 13, 13,
+9 waves at typical, slow, slow_cold and fast), and its mean is 4009.4,
+3995.5, 4001.6, 4007.8 ps (design notes 3.17).
 
-The lock run now lasts 650 ns after release (design notes 3.19). In its
-first CI run (commit b0d20fd) the settled static error at slow_cold was
-17.49 ps, over the limit, where the 420 ns run before it had read 0.40 ps
-while the loop was still creeping towards its balance. The charge pump's
-UP current is 4 % above its DN current now, which centres that balance
-(design notes 3.21). The loop locks at every corner, with 10.8, 0.7, 0.4, 32.3 %
-overshoot (typical, slow, slow_cold, fast), and the column's own bias rails
-settle within the same band at 401.32, 389.43, 317.43 ns; at fast they are still moving at
-the end of the run. The replica's error moves by 7.10, 7.49, 0.62, -13.86 ps while the column
-converts one event every other cycle (`activity_shift_ps`), against a 5 ps
-target.
+The lock run lasts 650 ns after release (design notes 3.19), and the charge
+pump's UP current is 4 % above its DN current, which centres the loop's
+balance (design notes 3.21). The loop locks at every corner, with 9.0, 0.8,
+0.2, 29.8 % overshoot (typical, slow, slow_cold, fast), and the column's own
+bias rails settle within the same band at 393.32, 417.43, 341.43 ns; at fast
+they are still moving at the end of the run. The replica's error moves by
+8.36, 7.92, 4.59, -13.66 ps while the column converts one event every other
+cycle (`activity_shift_ps`), against a 5 ps target.
 
-The DNL samples start the loop at VCTRL = 1.24 V and run 12 periods, so
-their worst (0.554 LSB, 0.426 LSB in the run on b0d20fd with the earlier
-pump width) is the counter-boundary bin of a sample whose loop has not
-settled by the STOP. Power at typical is 2.3652 mW, of which the loop
-takes 2.2053 mW and the replica line alone about 1.76 mW (design notes
-3.16); the replica launched on alternate edges with a reference head of its
+The DNL samples start the loop at VCTRL = 1.32 V, the lock value at slow,
+and run 12 periods, so each sample's counter-boundary bin carries the
+loop's error at the STOP (3.8 to 59.2 ps, design notes 4.12). Power at
+typical is 2.4044 mW, of which the loop takes 2.2454 mW, and the replica
+line alone drew about 1.76 mW with the 1.1 um reset device (design notes
+3.16). The replica launched on alternate edges with a reference head of its
 own, which should bring power under the limit, is not built yet.
 
-The CI run on b0d20fd took 3670 s with nothing else on the machine, and
-at most eight ngspice ran at once, holding up to 19.8 GB together with
-everything else. Its four column benches took 50 to 52 minutes each (two
-ngspice a bench, the 650 ns lock run beside the event run), the eight dnl
-samples about 6 minutes each, four at a time, and the drawn line's
-configuration 16 minutes with four jobs, beside the event runs and the dnl
-samples. The run on bac28aa took 4190 s, its column benches 53 to 58
-minutes, and its drawn line's configuration 24 minutes beside them and the
-dnl samples.
+The run took 3933 s with nothing else on the machine, and at most eight
+ngspice ran at once. Its four column benches took 42 to 46 minutes each
+(two ngspice a bench, the 650 ns lock run beside the event run), the eight
+dnl samples about 5 minutes each and the four runs of bench `clear` about
+10 minutes each, four at a time once the column benches had ended, and the
+drawn line's configuration about 25 minutes with four jobs, beside the
+event runs and the dnl samples.
 
 ## 2 Operation
 
