@@ -800,9 +800,9 @@ wire), at the four corners and at ff, 1.7 V, 85 C.
    (4002.88 ps at 1.4808 V, 3992.33 ps at 1.4889 V, then 4001.59 ps at
    1.4830 V). In the clean-clone CI run on commit 6e35f58, two of the fault's
    eight samples did not come within 1 ps in six secant steps, so the
-   fault read as not caught. From the third judged step the search now
-   halves the closest bracket that its judged steps form, for up to ten
-   steps. The two samples then came within 1 ps in eight and six steps
+   fault read as not caught. Once three judged steps are in, the search
+   now halves the closest bracket that its judged steps form, for up to
+   ten steps. The two samples then came within 1 ps in eight and six steps
    (1.1023 and 1.1020 LSB, bench ``line`` at slow on that run's patched
    extraction).
 

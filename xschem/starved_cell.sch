@@ -105,6 +105,4 @@ cost too much launch delay at ss, 1.7 V.
 Sized to win against the header at
 VCTRL = VDD at ss, 1.7 V, 85 C with the
 whole line high, so every tap clears
-together whatever the bias. At 1.1 um
-the taps stopped at mid-rail at the slow
-lock bias and came back high} 760 -20 0 0 0.2 0.2 {}
+together whatever the bias} 760 -20 0 0 0.2 0.2 {}
