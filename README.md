@@ -102,6 +102,9 @@ dnl samples about 5 minutes each and the four runs of bench `clear` about
 10 minutes each, four at a time once the column benches had ended, and the
 drawn line's configuration about 25 minutes with four jobs, beside the
 event runs and the dnl samples.
+A second clean-clone run, on commit 2d79af7 with only text changed,
+took 4048 s and gave the same figures. Sampled every 5 s, it ran at most
+eight ngspice at once, and the machine held at most 19.7 GB in all.
 
 ## 2 Operation
 
