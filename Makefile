@@ -12,9 +12,9 @@ PYTHON   ?= python3
 
 LOCKED   := typical slow slow_cold fast
 CROSSED  := fast_hot_low slow_cold_high slow_rc_low fast_rc_high
-SHORTEST := bias pump ctrl cp_buffer
+SHORTEST := bias pump cp_buffer frontend reset ctrl clear line
 
-.PHONY: all netlists layout packages test signoff typical clear block crossed segment clean \
+.PHONY: all netlists layout packages test signoff typical clear block crossed crossed-column segment clean \
         review-release review-step review-events step-error reset-lock-events
 
 all: netlists
@@ -73,11 +73,25 @@ block: netlists packages
 	    signoff sim $(BLOCKS) $(BENCH) --corner $$corner --samples 0 --out build/blocks/$(BENCH)/$$corner || status=1; \
 	done; exit $$status
 
-# each block's shortest bench at the crossed corners
+# each block's shortest bench at the crossed corners, one run at a time; each
+# run's print and exit status stay in build/crossed/BENCH/CORNER.log
 crossed: netlists packages
 	@status=0; for bench in $(SHORTEST); do for corner in $(CROSSED); do \
-	    signoff sim $(BLOCKS) $$bench --corner $$corner --samples 0 --out build/crossed/$$bench/$$corner || status=1; \
+	    $(call crossed_run,$$bench,$$corner); \
 	done; done; exit $$status
+
+# the whole column (characterisation, lock run from reset, events) at the
+# crossed corners: four benches at once, two ngspice each, about 50 minutes
+crossed-column: netlists packages
+	@status=0; pids=; for corner in $(CROSSED); do \
+	    ( status=0; $(call crossed_run,column,$$corner); exit $$status ) & pids="$$pids $$!"; \
+	done; for pid in $$pids; do wait $$pid || status=1; done; exit $$status
+
+crossed_run = mkdir -p build/crossed/$(1); \
+    signoff sim $(BLOCKS) $(1) --corner $(2) --samples 0 --out build/crossed/$(1)/$(2) \
+        >build/crossed/$(1)/$(2).log 2>&1; \
+    code=$$?; echo "exit status $$code" >>build/crossed/$(1)/$(2).log; \
+    cat build/crossed/$(1)/$(2).log; test $$code -eq 0 || status=1
 
 # stage delay spread of a four-cell segment, 30 samples at typical and slow.
 # The rows set the corners and their control voltages, so no --corner is given.

@@ -91,10 +91,12 @@ set half = $&middle
 set lock_vctrl = 0
 set previous_value = 0
 set previous_delay = 0
+* The line at VCTRL = 0 and 0.5 V takes more than 18 ns at slow_cold, so the
+* lowest points run for 38 ns, within the 40 ns launch pulse.
 foreach value 0 0.5 0.7 0.8 0.9 1.0 1.1 1.2 1.4 1.6 $vtop
   alter vctrl_src dc = $value
   if $value < 0.75
-    tran 10p 18n
+    tran 10p 38n
   else
     if $value < 0.95
       tran 10p 13n

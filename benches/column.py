@@ -227,10 +227,14 @@ def event_deck(photons, vctrl):
     saves += [f"v(tap_q{index})" for index in range(33)]
     saves += [f"v(cnt_q{index})" for index in range(8)]
     saves += [f"v(xtop.cnt{index})" for index in range(8)]
-    # the detector's start-up mask has already run, so it starts armed
+    # The detector starts unarmed, as LOOP_RST_N leaves it, and its start-up
+    # mask arms it on the third reference edge. Armed at t = 0, it took the
+    # first reference edge as its first edge and, with the replica a little
+    # short of one period, paired each launch's two edges with each other
+    # (slow_cold_high, design notes 5.4).
     detector = f"{LOOP}.xpfd"
     initial = [f".ic v({LOOP}.vctrl)={vctrl:.4f}",
-               f".ic v({detector}.s1)={VDD} v({detector}.s2)={VDD} v({detector}.arm)={VDD} v({detector}.armn)=0"]
+               f".ic v({detector}.s1)=0 v({detector}.s2)=0 v({detector}.arm)=0 v({detector}.armn)={VDD}"]
     return top_deck("event run near lock", photons, high, column_reset, event_run_end(), saves, initial)
 
 
