@@ -823,12 +823,20 @@ The locked corners pair slow transistors with low supply, high temperature and
 high passives, and fast transistors with the opposite. The crossed corners take
 the specification's ranges apart: fast_hot_low (ff, 1.7 V, 85 C, passives low),
 slow_cold_high (ss, 1.9 V, -20 C, passives high), slow_rc_low (ss, 1.7 V, 85 C,
-passives low) and fast_rc_high (ff, 1.9 V, -20 C, passives high). The shortest
-bench of each block was run once at the corners below, on the schematic and
-without mismatch, from ``benches/blocks.toml`` and outside CI (``make crossed``
-repeats the short ones). The benches ``pump`` and ``ctrl`` ran at all eight
-corners (notes 1.10 and 2.5). No block stopped working at any corner. The
-misses are listed in section 5.5 and in ``signoff/pending``.
+passives low) and fast_rc_high (ff, 1.9 V, -20 C, passives high); slow and cold
+at low supply is the locked corner slow_cold. Each block's shortest bench was
+run once at the four crossed corners, without mismatch and outside CI, from
+``benches/blocks.toml`` on the design of commit 6ff5bdb: ``make crossed`` runs
+``bias``, ``pump``, ``cp_buffer``, ``frontend``, ``reset``, ``ctrl``,
+``clear`` and ``line``, and ``make crossed-column`` runs the whole column
+bench (characterisation, lock run from reset, events). The drawn leaves
+(tdc_line, starved_cell, bias_gen) are extracted in every run; the detector,
+pump, buffer, front end, counter and column_ctrl are schematic. Each run's
+print and exit status are kept in ``build/crossed/BENCH/CORNER.log``. The
+misses are listed in section 5.6 and in ``signoff/pending``.
+
+One fault was found, in the column bench rather than the circuit
+(section 5.4); it is repaired. No block stopped working at any crossed corner.
 
 5.1 Charge-pump buffer
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -846,36 +854,36 @@ of the VCTRL range (0.45 and 1.45 V) are printed for the record.
      - Margin at 0.45 V (deg)
      - Margin at 1.45 V (deg)
    * - fast_hot_low
-     - 77.4
-     - 36.8
-     - 78.6
-     - 102.6
+     - 77.9
+     - 36.5
+     - 78.9
+     - 108.3
    * - slow_cold_high
-     - 74.4
-     - 37.6
-     - 76.1
-     - 77.6
-   * - slow_rc_low
-     - 75.5
+     - 74.9
      - 37.4
-     - 77.8
-     - 111.7
-   * - fast_rc_high
-     - 76.5
+     - 76.6
+     - 78.5
+   * - slow_rc_low
+     - 76.1
      - 37.0
-     - 77.3
-     - 78.7
+     - 78.1
+     - 119.0
+   * - fast_rc_high
+     - 77.0
+     - 36.8
+     - 77.7
+     - 79.4
 
 5.2 Bias generator and line delay
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The line delay against VCTRL through bias_gen is given in Table 5, at a 10 ps
-step. The targets are a delay at VCTRL = VDD of at most 3.2 ns (0.8 T) at ss
-and 1.7 V, a delay at minimum bias of at least 5.0 ns (1.25 T) at every
-corner, and a lock VCTRL between 0.55 and 1.35 V. The rail time constants are
-read at the lock point.
+step, for the locked corners too. The targets are a delay at VCTRL = VDD of at
+most 3.2 ns (0.8 T) at ss and 1.7 V, a delay at minimum bias of at least
+5.0 ns (1.25 T) at every corner, and a lock VCTRL inside the buffer's range
+(0.45 to 1.45 V). The rail time constants are read at the lock point.
 
-.. list-table:: Table 5. Line delay, lock point and bias rails (bench ``bias``, schematic)
+.. list-table:: Table 5. Line delay, lock point and bias rails (bench ``bias``, extracted line and bias_gen)
    :header-rows: 1
 
    * - Corner
@@ -885,174 +893,274 @@ read at the lock point.
      - VBN rail (ns)
      - VBP rail (ns)
    * - typical
-     - 2.54
-     - 7.64
-     - 0.879
-     - 34.5
-     - 27.9
+     - 2.76
+     - 11.08
+     - 0.997
+     - 55.3
+     - 45.3
    * - slow
-     - 3.35
-     - 9.29
-     - 1.064
-     - 32.4
-     - 25.6
+     - 3.70
+     - 13.15
+     - 1.326
+     - 45.9
+     - 36.4
    * - slow_cold
-     - 3.32
-     - 11.37
-     - 1.089
-     - 24.7
-     - 19.2
+     - 3.64
+     - 16.90
+     - 1.304
+     - 35.8
+     - 28.2
    * - fast
-     - 1.97
-     - 6.24
-     - 0.789
-     - 33.9
-     - 28.0
+     - 2.03
+     - 9.06
+     - 0.886
+     - 55.5
+     - 46.8
    * - fast_hot_low
-     - 2.49
-     - 6.62
-     - 0.790
-     - 41.8
-     - 35.0
+     - 2.65
+     - 9.16
+     - 0.897
+     - 67.7
+     - 57.3
    * - slow_cold_high
-     - 2.62
-     - 8.93
-     - 0.962
-     - 28.4
-     - 22.3
+     - 2.83
+     - 13.42
+     - 1.081
+     - 46.0
+     - 36.7
    * - slow_rc_low
-     - 3.34
-     - 7.87
-     - 1.038
-     - 31.7
-     - 25.0
+     - 3.68
+     - 10.86
+     - 1.296
+     - 45.4
+     - 36.0
    * - fast_rc_high
-     - 1.98
-     - 7.69
-     - 0.822
-     - 34.7
-     - 28.6
+     - 2.05
+     - 11.46
+     - 0.909
+     - 56.5
+     - 47.8
 
 The delay at VDD misses the 3.2 ns target at the three corners with ss and
-1.7 V. It stays below one period, so the loop cannot lock to two. The delay at
-minimum bias meets its target everywhere, with its lowest value at fast
-(6.24 ns, 1.56 T), not at fast_hot_low. Every lock VCTRL lies inside the
-buffer's range. The VBN rail at fast_hot_low (42 ns) is the slowest of all
-corners, against the 25 to 32 ns that the zero resistor was placed for.
+1.7 V (3.64 to 3.70 ns, 0.91 to 0.93 T), as ``start_delay_slow`` in
+``signoff/pending`` already lists for slow and slow_cold; it stays below one
+period, so the loop cannot lock to two. The delay at minimum bias is at least
+2.26 T everywhere. Every lock VCTRL lies inside the buffer's range. The VBN
+rail at fast_hot_low (68 ns) is the slowest of all corners.
 
-5.3 Front end
-~~~~~~~~~~~~~
+The first run at slow_cold stopped with an ngspice error: at VCTRL = 0 and
+0.5 V the line took more than the 18 ns that the deck ran, so no delay was
+measured. The lowest points now run for 38 ns, within the 40 ns launch
+pulse; the other corners' figures do not change, since their lowest delays
+end within 18 ns.
+
+5.3 Front end, detector and pump, loop reset
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Bench ``frontend`` drives spad_frontend from the bench SPAD model at 1.5 V
 excess bias, with its STOP output loaded by one column_ctrl STOP input and
 3 fF of wire. Two photons 6 ns apart are followed by two photons 4 ns apart.
 The recharge time runs from the photon until the anode is back within 10 % of
-its swing above rest, and its target is under 6 ns. The results are given in
-Table 6.
+its swing above rest, against a target under 6 ns. Bench ``pump`` gives the
+detector and pump zero-charge offset at three VCTRL values, against 10 ps,
+and bench ``reset`` the time VCTRL needs to come within 10 mV of VDD from an
+empty filter with LOOP_RST_N low. The results are given in Table 6.
 
-.. list-table:: Table 6. Front-end delay, recharge and re-trigger (bench ``frontend``, schematic)
+.. list-table:: Table 6. Front end, pump offset and loop reset (benches ``frontend``, ``pump``, ``reset``, schematic)
    :header-rows: 1
 
    * - Corner
      - Photon to STOP (ps)
-     - STOP width (ns)
      - Recharge (ns)
-     - Second STOP, 6 ns
-     - Second STOP, 4 ns
-   * - typical
-     - 149.4
-     - 2.36
-     - 5.15
-     - 1
-     - 1
-   * - slow
-     - 168.9
-     - 2.78
-     - 5.82
-     - 1
-     - 1
-   * - slow_cold
-     - 167.8
-     - 3.23
-     - 5.55
-     - 1
-     - 1
-   * - fast
-     - 134.4
-     - 1.96
-     - 4.48
-     - 1
-     - 1
+     - Second STOP, 6 and 4 ns
+     - Offset at 0.5 / 0.9 / 1.3 V (ps)
+     - VCTRL reset (ns)
    * - fast_hot_low
      - 136.2
-     - 2.08
      - 4.71
-     - 1
-     - 1
+     - 1, 1
+     - -16.8 / -6.9 / -7.8
+     - 93.1
    * - slow_cold_high
      - 165.1
-     - 2.63
      - 5.54
-     - 1
-     - 1
+     - 1, 1
+     - -21.9 / -5.4 / -2.9
+     - 111.8
    * - slow_rc_low
      - 169.6
-     - 2.21
      - 4.41
-     - 1
-     - 1
+     - 1, 1
+     - -24.7 / -7.3 / -8.9
+     - 72.9
    * - fast_rc_high
      - 134.0
-     - 2.47
      - 5.91
-     - 1
-     - 1
+     - 1, 1
+     - -16.5 / -5.1 / -3.7
+     - 117.6
 
-The recharge meets its target at every corner and follows the resistor corner
-more than the transistors. It leaves 0.09 ns at fast_rc_high and 0.18 ns at
-slow. The second STOP came in every pair.
+The front end is the same circuit as in the first crossed-corner runs and gave
+the same figures. Its recharge leaves 0.09 ns at fast_rc_high. The pump offset
+misses its 10 ps target at 0.5 V at every crossed corner, as at the locked
+ones (``pump_offset`` in ``signoff/pending``); at 0.9 and 1.3 V, which
+bracket every crossed corner's lock VCTRL (0.89 to 1.29 V), it is within
+8.9 ps. VCTRL comes within 10 mV of VDD in 117.6 ns at worst, inside the
+120 ns of LOOP_RST_N that the README asks for.
 
-5.4 Loop from reset
-~~~~~~~~~~~~~~~~~~~
+5.4 Column path and whole column
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The loop alone was run from LOOP_RST_N at the slowest rails (fast_hot_low) and
-at slow, at a 20 ps step. The results are given in Table 7, against settling
-within 300 ns, overshoot under 10 % and a static phase error of at most 15 ps.
+Bench ``ctrl`` gives the conversion latency against the 0.911 ns constant
+(target ±40 ps), the runt margin (target 150 ps or more) and the time from
+the capture edge until the column is ready again; bench ``clear`` gives
+wrong second words of STOP pairs on consecutive edges (none allowed) and how
+long before ready the line is clear; bench ``line`` gives the drawn line's
+VCTRL for one period and its DNL from tap transition times. The results are
+given in Table 7.
 
-.. list-table:: Table 7. Loop settling from reset (bench ``loop``, schematic)
+.. list-table:: Table 7. Column path and drawn line (benches ``ctrl``, ``clear``, ``line``, extracted line)
    :header-rows: 1
 
    * - Corner
-     - Lock (ns)
-     - Overshoot (%)
-     - Phase error (ps)
-     - Start (periods)
-     - VCTRL at lock (V)
+     - Latency (ps)
+     - Runt margin (ps)
+     - Ready after capture (ns)
+     - Wrong words, line clear (ps)
+     - Line VCTRL (V), DNL (LSB)
    * - fast_hot_low
-     - 287.3
-     - 24.4
-     - 7.65
-     - 0.631
-     - 0.788
-   * - slow
-     - 271.4
-     - 0.1
-     - 15.3
-     - 0.844
-     - 1.058
+     - 887.7
+     - 523.4
+     - 1.77
+     - 0, 179.6
+     - 0.8958, 0.0055
+   * - slow_cold_high
+     - 905.5
+     - 319.9
+     - 2.06
+     - 0, 226.2
+     - 1.0779, 0.0052
+   * - slow_rc_low
+     - 883.5
+     - 272.2
+     - 2.59
+     - 0, 260.7
+     - 1.2866, 0.0053
+   * - fast_rc_high
+     - 942.7
+     - 616.7
+     - 1.45
+     - 0, 152.1
+     - 0.9075, 0.0074
 
-Both runs lock to one period (1.002 T and 1.004 T) within 300 ns.
+The latency stays within -27.5 and +31.7 ps of the constant, and the ready
+time reaches 2.59 ns at slow_rc_low, as at slow (``ctrl_ready_time`` in
+``signoff/pending``).
 
-5.5 Targets missed at the crossed corners
+The whole column bench gives the figures of Table 8 (lock run from reset,
+then events from a near-lock start).
+
+.. list-table:: Table 8. Whole column (bench ``column``, extracted line, the rest schematic)
+   :header-rows: 1
+
+   * - Corner
+     - Lock (ns), overshoot (%)
+     - Phase error (ps)
+     - Span worst, mean (ps)
+     - Decode error (LSB)
+     - Power (mW)
+   * - fast_hot_low
+     - 461.3, 28.9
+     - 5.05
+     - 4008.1, 4006.8
+     - 0.201
+     - 2.269
+   * - slow_cold_high
+     - 289.4, 0.4
+     - 1.12
+     - 4016.0, 4006.8
+     - 1.182
+     - 2.638
+   * - slow_rc_low
+     - 225.4, 3.4
+     - 2.85
+     - 3997.8, 3998.9
+     - 0.224
+     - 2.324
+   * - fast_rc_high
+     - 521.3, 4.5
+     - 7.50
+     - 4005.3, 4004.1
+     - 0.177
+     - 2.652
+
+Every corner locks to one period (0.998 to 1.000 T) from a start of 0.52 to
+0.93 T, with no spurious word and 32 of 32 mid-bin events decoded. At
+slow_rc_low the back-to-back pair (codes 28 and 4 on consecutive edges) gave
+one word, not two, and the bench counted one missed STOP. Read from the event
+run's waveforms: the first STOP launched the line and was decoded at its edge
+(358.05 ns); the second reached the STOP pin 2.55 ns after that capture edge,
+about 35 ps before the column was ready again (2.59 ns after capture, bench
+``ctrl``), and gave no launch and no word. A STOP on the next edge is lost
+while ready is low, which ``ctrl_ready_time`` in ``signoff/pending`` already
+states.
+
+**Fault: the event run's detector paired each launch with itself
+(slow_cold_high).** The decode error at slow_cold_high was 1.182 LSB against
+1 LSB. The event run starts VCTRL at the value that the delay sweep gives for
+one period (1.0811 V; the loop locked at 1.0734 V) and the detector armed. In
+that run VCTRL rose from 1.081 V to 1.45 V in the first 27 ns, the replica's
+error reached -655 ps at 43 ns, and the loop took about 200 ns to come back,
+so the events from 96 ns on met a loop still 136 ps off. Cause: armed at
+t = 0 with the reference low, the detector takes the first reference edge of
+the run as its first edge. With the replica a little short of one period, the
+feedback edge of the same launch then arrives before the next reference edge,
+so every cycle pairs a launch's own two edges and pumps up for nearly a whole
+period. In the product the start-up mask arms the detector on a falling
+reference edge, so the first edge it sees is always the feedback edge of a
+launch already in flight, and the lock run from reset locked at every corner.
+Fix, in the bench: the event run starts the detector unarmed, as LOOP_RST_N
+leaves it, and its own mask arms it on the third reference edge. The first
+80 ns of the same event deck at slow_cold_high with that start (scratch run)
+kept the replica's error within -9.2 and +6.0 ps and VCTRL within 1.0717 and
+1.0769 V. The whole column bench at slow_cold_high was not run again with the
+fix; CI runs the changed bench at the four locked corners.
+
+5.5 Earlier runs
+~~~~~~~~~~~~~~~~
+
+The first crossed-corner runs, on the schematic line before it was drawn
+and widened, the first bias mirror and the first pump, found no block that
+stopped working; they missed the delay at VDD (3.32 to 3.35 ns at the ss and
+1.7 V corners), the loop's overshoot at fast_hot_low (24.4 %) and the static
+error of the loop alone at slow (15.3 ps). Their tables are replaced by the
+ones above.
+
+5.6 Targets missed at the crossed corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Three targets were missed:
+Each of these is also missed at a locked corner and is listed in
+``signoff/pending``:
 
-* the delay at VCTRL = VDD, 3.32 to 3.35 ns against at most 3.2 ns, at slow,
-  slow_cold and slow_rc_low (``bias``)
-* the loop's overshoot, 24.4 % against under 10 %, at fast_hot_low (``loop``)
-* the static phase error of the loop alone, 15.3 ps against at most 15 ps, at
-  slow (``loop``)
+* the delay at VCTRL = VDD, 3.68 ns (0.92 T) at slow_rc_low against 3.2 ns
+  (``start_delay_slow``)
+* the pump offset at VCTRL = 0.5 V, -16.5 to -24.7 ps against 10 ps
+  (``pump_offset``)
+* the loop's overshoot, 28.9 % at fast_hot_low against 15 %
+  (``loop_damping``)
+* the column's own rails at fast_rc_high, not settled within the 650 ns lock
+  run (``column_rails_lock``), and events that begin 2.2 ns before the
+  bench sees the loop settle at fast_hot_low and fast_rc_high
+  (``event_settling_fast``)
+* the activity shift, 22.2 ps at fast_hot_low against 5 ps
+  (``activity_shift``)
+* the ready time after capture, 2.59 ns at slow_rc_low against 1.5 ns
+  (``ctrl_ready_time``), which lost the second STOP of the back-to-back pair
+  there
+* power, 2.27 to 2.65 mW against 1.5 mW (``tdc_column:spec:power``)
+
+The decode error of 1.182 LSB at slow_cold_high came from the bench's start
+and is repaired there (section 5.4).
 
 6 Review runs
 -------------

@@ -88,8 +88,9 @@ last column, and its gap stands in ``signoff/pending``.
        period, and no locked corner is fast and hot.
      - The minimum-bias range is set at ff, 1.7 V, 85 C, with a degenerated
        VCTRL-to-current stage.
-     - Block characterisation of the line at the crossed corner (design
-       notes). The crossed-corner runs of every block are not run yet.
+     - Bench ``bias`` at the crossed corner fast_hot_low on the drawn line
+       and bias_gen (design notes 5.2): 9.16 ns (2.29 T) at minimum bias;
+       the column bench there locked to 0.999 T.
    * - DR9
      - medium
      - The bias rails add a pole near the loop rate, so the loop rings by
@@ -213,7 +214,8 @@ README, each with the run that made it.
        outside CI: latency 984 to 1026 ps (±21 ps about 1005 ps) on the
        schematic line. On the drawn line (four locked corners) 871 to
        951 ps (±40 ps about 911 ps, design notes 2.12), runt margin 231 ps
-       or more. ``decode_error_lsb`` of the column bench at every corner in
+       or more; at the four crossed corners 883.5 to 942.7 ps, runt margin
+       272 ps or more (design notes 5.4). ``decode_error_lsb`` of the column bench at every corner in
        CI.
    * - CR2
      - high

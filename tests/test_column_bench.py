@@ -1,5 +1,5 @@
 # =============================================================================
-# test_column_bench.py  settling of the column's rails in the lock run
+# test_column_bench.py  column bench: rail settling, start of the event run
 # =============================================================================
 
 import importlib.util
@@ -87,3 +87,37 @@ def test_a_sweep_short_of_one_period_fails():
     points[:, 1] += 1e-9
     with pytest.raises(MeasureError):
         figures(lock_run(), points)
+
+
+# -----------------------------------------------------------------------------
+# Start of the event run
+# -----------------------------------------------------------------------------
+def initial_conditions(monkeypatch, vctrl):
+    monkeypatch.setattr(column, "HEADER", "header.spice")
+    monkeypatch.setattr(column, "NETLIST", "cells.spice")
+    text = column.event_deck([], vctrl)
+    values = {}
+    for line in text.split("\n"):
+        if line.startswith(".ic"):
+            for item in line.split()[1:]:
+                node, value = item.split("=")
+                values[node] = float(value)
+    return values
+
+
+def test_event_run_starts_near_lock_with_the_detector_unarmed(monkeypatch):
+    values = initial_conditions(monkeypatch, 1.0811)
+    detector = f"{column.LOOP}.xpfd"
+    assert values[f"v({column.LOOP}.vctrl)"] == pytest.approx(1.0811)
+    # the mask arms it, as after LOOP_RST_N: armed at t = 0 it took the first
+    # reference edge as its first edge and paired a launch with itself
+    assert values[f"v({detector}.arm)"] == 0
+    assert values[f"v({detector}.s1)"] == 0
+    assert values[f"v({detector}.s2)"] == 0
+    assert values[f"v({detector}.armn)"] == pytest.approx(column.VDD)
+
+
+def test_event_run_needs_the_corner_files(monkeypatch):
+    monkeypatch.setattr(column, "HEADER", None)
+    with pytest.raises(MeasureError):
+        column.event_deck([], 1.0)

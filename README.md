@@ -233,9 +233,12 @@ locked corners, one after another (about 10 minutes each), into
 
 Block benches run outside CI: `make block BENCH=name` runs one at the four
 locked and four crossed corners (`pump`, `bias`, `reset`, `loop`, `ctrl`,
-`segment`, `frontend`), `make crossed` runs each block's shortest
-bench at the crossed corners, and `make segment` the 30-sample mismatch of a
-four-cell segment. The review runs of `benches/review.py` have their own
+`segment`, `frontend`), `make crossed` runs each block's shortest bench
+(`bias`, `pump`, `cp_buffer`, `frontend`, `reset`, `ctrl`, `clear`, `line`)
+at the four crossed corners, `make crossed-column` the whole column bench at
+those corners (four at once, about 50 minutes), each keeping its print in
+`build/crossed/`, and `make segment` the 30-sample mismatch of a four-cell
+segment. The crossed-corner results are in design notes section 5. The review runs of `benches/review.py` have their own
 targets: `make review-release` (loop from reset at four release phases and
 the wrong pairing), `make review-step` (a kick on VCTRL after lock), `make
 review-events` (STOPs at the clock gate's setup window, a column reset after
