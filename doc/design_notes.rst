@@ -1101,9 +1101,9 @@ one word, not two, and the bench counted one missed STOP. Read from the event
 run's waveforms: the first STOP launched the line and was decoded at its edge
 (358.05 ns); the second reached the STOP pin 2.55 ns after that capture edge,
 about 35 ps before the column was ready again (2.59 ns after capture, bench
-``ctrl``), and gave no launch and no word. A STOP on the next edge is lost
-while ready is low, which ``ctrl_ready_time`` in ``signoff/pending`` already
-states.
+``ctrl``), and gave no launch and no word, as the pair's second STOP does at
+slow and slow_cold. A STOP on the next edge is lost while ready is low, which
+``ctrl_ready_time`` in ``signoff/pending`` already states.
 
 **Fault: the event run's detector paired each launch with itself
 (slow_cold_high).** The decode error at slow_cold_high was 1.182 LSB against

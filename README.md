@@ -36,7 +36,7 @@ voltages (VBN, VBP) reach the column. No figure is trimmed or calibrated.
 ## 1 Results
 
 The figures below come from the clean-clone run of `.ci/run` on commit
-370d88c, which ran `signoff run -j 4` on `signoff/tdc_column.toml` (benches
+675192c, which ran `signoff run -j 4` on `signoff/tdc_column.toml` (benches
 `column`, `dnl`, `cp_buffer` and `clear`, and the planted buffer fault)
 and, once the column benches' lock runs had ended, `signoff run -j 4` on
 `signoff/tdc_line.toml` (DRC, LVS, bench `line` and the planted layout
@@ -50,16 +50,16 @@ caught.
 | Row | Limit | typical | slow | slow_cold | fast | Status |
 |---|---|---|---|---|---|---|
 | Whole column at typical, worst decode error (function_typical) | ≤ 1 LSB | 0.198 | | | | met |
-| Whole column, worst decode error | ≤ 1 LSB | 0.198 | 0.225 | 0.242 | 0.181 | met |
+| Whole column, worst decode error | ≤ 1 LSB | 0.198 | 0.225 | 0.239 | 0.181 | met |
 | Whole column, events decoded of 32 | 32 | 32 | 32 | 32 | 32 | met |
 | Words with no STOP (project row) | 0 | 0 | 0 | 0 | 0 | met |
 | STOP on the edge after a full-line capture, wrong words (project row) | 0 | 0 | 0 | 0 | 0 | met |
 | Line clear before ready returns (project row) | ≥ 0 ps | 214.9 | 263.1 | 268.2 | 152.0 | met |
-| Column span, tap 0 to tap 32 | 3975 to 4025 ps | 4010.0 | 3993.8 | 4003.1 | 4009.6 | met |
+| Column span, tap 0 to tap 32 | 3975 to 4025 ps | 4009.9 | 3993.6 | 4003.2 | 4009.5 | met |
 | DLL static phase error | ≤ 15 ps | 1.28 | 8.51 | 2.03 | 4.29 | met |
 | Lock from reset | ≤ 1000 ns | 285.32 | 401.43 | 325.43 | 533.27 | met |
 | Locked replica delay | 0.9 to 1.1 periods | 0.9997 | 0.9979 | 0.9995 | 0.9989 | met |
-| Power at 1 MS/s | ≤ 1.5 mW | 2.4044 | | | | open |
+| Power at 1 MS/s | ≤ 1.5 mW | 2.4043 | | | | open |
 | DNL, 8 mismatch samples | ≤ 0.75 LSB | | 0.168 | | | met (0.023 to 0.168) |
 | Missing codes, 8 mismatch samples | 0 | | 0 | | | met |
 | Buffer phase margin | ≥ 60 deg | | | 74.4 | | met (74.4 to 78.3) |
@@ -67,7 +67,7 @@ caught.
 | Model span, controller bench and reset, flow | | | | | | not built |
 
 The column converts at every corner: all 32 mid-bin events are decoded
-within 0.242 LSB of their STOP times with the latency constant of
+within 0.239 LSB of their STOP times with the latency constant of
 0.911 ns, and no word is made without a STOP. Of the back-to-back pair, the
 second STOP is not taken at slow and slow_cold, because the column is not
 ready again within one period there. After a capture with the whole line
@@ -75,8 +75,8 @@ high, every line node is below 10 % of VDD before ready returns, and a STOP
 0.1 to 0.5 LSB ahead of the next edge is taken and decoded within 0.98 LSB
 at every corner (bench `clear`, design notes 2.13). The span is taken only
 from waves that reach tap 32 before the column's reset begins (10, 13, 13,
-9 waves at typical, slow, slow_cold and fast), and its mean is 4009.4,
-3995.5, 4001.6, 4007.8 ps (design notes 3.17).
+9 waves at typical, slow, slow_cold and fast), and its mean is 4009.3,
+3995.1, 4001.8, 4007.7 ps (design notes 3.17).
 
 The lock run lasts 650 ns after release (design notes 3.19), and the charge
 pump's UP current is 4 % above its DN current, which centres the loop's
@@ -84,27 +84,31 @@ balance (design notes 3.21). The loop locks at every corner, with 9.0, 0.8,
 0.2, 29.8 % overshoot (typical, slow, slow_cold, fast), and the column's own
 bias rails settle within the same band at 393.32, 417.43, 341.43 ns; at fast
 they are still moving at the end of the run. The replica's error moves by
-8.36, 7.92, 4.59, -13.66 ps while the column converts one event every other
+8.41, 7.54, 4.81, -13.94 ps while the column converts one event every other
 cycle (`activity_shift_ps`), against a 5 ps target.
 
 The DNL samples start the loop at VCTRL = 1.32 V, the lock value at slow,
 and run 12 periods, so each sample's counter-boundary bin carries the
 loop's error at the STOP (3.8 to 59.2 ps, design notes 4.12). Power at
-typical is 2.4044 mW, of which the loop takes 2.2454 mW, and the replica
+typical is 2.4043 mW, of which the loop takes 2.2453 mW, and the replica
 line alone drew about 1.76 mW with the 1.1 um reset device (design notes
 3.16). The replica launched on alternate edges with a reference head of its
 own, which should bring power under the limit, is not built yet.
 
-The run took 3933 s with nothing else on the machine, and at most eight
-ngspice ran at once. Its four column benches took 42 to 46 minutes each
+The run took 4093 s with nothing else on the machine, and at most eight
+ngspice ran at once. In the run on 370d88c (3933 s) the four column benches took 42 to 46 minutes each
 (two ngspice a bench, the 650 ns lock run beside the event run), the eight
 dnl samples about 5 minutes each and the four runs of bench `clear` about
 10 minutes each, four at a time once the column benches had ended, and the
 drawn line's configuration about 25 minutes with four jobs, beside the
 event runs and the dnl samples.
-A second clean-clone run, on commit 2d79af7 with only text changed,
-took 4048 s and gave the same figures. Sampled every 5 s, it ran at most
-eight ngspice at once, and the machine held at most 19.7 GB in all.
+That run took 4093 s. Its event runs start the loop's detector unarmed, so
+that the detector's own mask arms it (design notes 5.4); against the earlier
+clean-clone run on 2d79af7 (4048 s), which started it armed, the spans moved
+by at most 0.2 ps and the worst decode error at slow_cold from 0.242 to
+0.239 LSB, and every lock-run figure stayed the same. The run on 2d79af7,
+sampled every 5 s, ran at most eight ngspice at once, and the machine held
+at most 19.7 GB in all.
 
 ## 2 Operation
 
