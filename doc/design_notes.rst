@@ -1124,7 +1124,9 @@ leaves it, and its own mask arms it on the third reference edge. The first
 80 ns of the same event deck at slow_cold_high with that start (scratch run)
 kept the replica's error within -9.2 and +6.0 ps and VCTRL within 1.0717 and
 1.0769 V. The whole column bench at slow_cold_high was not run again with the
-fix; CI runs the changed bench at the four locked corners.
+fix. In the clean-clone CI run on 675192c the changed bench met every
+column row at the four locked corners, with the lock-run figures unchanged
+and the spans within 0.2 ps of the run that started the detector armed.
 
 5.5 Earlier runs
 ~~~~~~~~~~~~~~~~
