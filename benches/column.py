@@ -227,15 +227,22 @@ def event_deck(photons, vctrl):
     saves += [f"v(tap_q{index})" for index in range(33)]
     saves += [f"v(cnt_q{index})" for index in range(8)]
     saves += [f"v(xtop.cnt{index})" for index in range(8)]
-    # The detector starts unarmed, as LOOP_RST_N leaves it, and its start-up
-    # mask arms it on the third reference edge. Armed at t = 0, it took the
-    # first reference edge as its first edge and, with the replica a little
-    # short of one period, paired each launch's two edges with each other
-    # (slow_cold_high, design notes 5.4).
-    detector = f"{LOOP}.xpfd"
-    initial = [f".ic v({LOOP}.vctrl)={vctrl:.4f}",
-               f".ic v({detector}.s1)=0 v({detector}.s2)=0 v({detector}.arm)=0 v({detector}.armn)={VDD}"]
-    return top_deck("event run near lock", photons, high, column_reset, event_run_end(), saves, initial)
+    return top_deck("event run near lock", photons, high, column_reset, event_run_end(), saves,
+                    near_lock_start(vctrl))
+
+
+def near_lock_start(vctrl, loop=LOOP):
+    """VCTRL near lock, the detector unarmed as LOOP_RST_N leaves it.
+
+    Its start-up mask arms it at the end of the third reference pulse, between
+    a launch's two edges. Armed at t = 0 it took the first reference edge as
+    its first edge and, with the replica a little short of one period, paired
+    each launch's two edges with each other (slow_cold_high, design notes 5.4).
+    """
+    node = f"{loop}." if loop else ""
+    detector = f"{node}xpfd"
+    return [f".ic v({node}vctrl)={vctrl:.4f}",
+            f".ic v({detector}.s1)=0 v({detector}.s2)=0 v({detector}.arm)=0 v({detector}.armn)={VDD}"]
 
 
 def delay_deck():

@@ -202,9 +202,8 @@ def near_lock_control():
 def vctrl_step():
     vctrl = near_lock_control()
 
-    # The detector starts armed, as it is long after a release.
-    extra = [f".ic v(vctrl)={vctrl:.4f}",
-             f".ic v(xpfd.s1)={VDD} v(xpfd.s2)={VDD} v(xpfd.arm)={VDD} v(xpfd.armn)=0",
+    # the detector's mask arms it long before the kick
+    extra = [*column.near_lock_start(vctrl, loop=""),
              f"idisturb 0 vctrl pulse(0 {STEP_AMPS:.3e} {STEP_AT:.4e} 50p 50p {STEP_WIDTH - 50e-12:.4e} 1)"]
     column.finish(column.start("step", loop_deck("step", 0.0, STEP_END, extra=extra, held=True)))
     vectors = raw.read(FOLDER / "step.raw")
@@ -260,12 +259,6 @@ EVENT_SAVES += [f"v(cnt_q{index})" for index in range(8)]
 EVENT_SAVES += [f"v(xtop.cnt{index})" for index in range(8)]
 
 
-def armed_start(vctrl):
-    detector = f"{column.LOOP}.xpfd"
-    return [f".ic v({column.LOOP}.vctrl)={vctrl:.4f}",
-            f".ic v({detector}.s1)={VDD} v({detector}.s2)={VDD} v({detector}.arm)={VDD} v({detector}.armn)=0"]
-
-
 def decoded(vectors, since, until):
     """Events and their counters from the samples of the edges between two times.
 
@@ -319,7 +312,8 @@ def events_deck(photons, vctrl):
                     (low, VDD), (low + column.EDGE, 0.0), (high, 0.0), (high + column.EDGE, VDD)]
     saves = column.LOOP_SAVES + EVENT_SAVES + [f"v({column.COLUMN}.launch)", f"v({column.COLUMN}.xctrl.ready)"]
     end = column.clock_edge(EVENTS_END) + PERIOD / 2
-    return column.top_deck("events near lock", photons, [(0.0, VDD)], column_reset, end, saves, armed_start(vctrl))
+    return column.top_deck("events near lock", photons, [(0.0, VDD)], column_reset, end, saves,
+                           column.near_lock_start(vctrl))
 
 
 def outcome_figures(prefix, outcomes):

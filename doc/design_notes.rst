@@ -1107,7 +1107,7 @@ slow and slow_cold. A STOP on the next edge is lost while ready is low, which
 
 **Fault: the event run's detector paired each launch with itself
 (slow_cold_high).** The decode error at slow_cold_high was 1.182 LSB against
-1 LSB. The event run starts VCTRL at the value that the delay sweep gives for
+1 LSB. The event run started VCTRL at the value that the delay sweep gives for
 one period (1.0811 V; the loop locked at 1.0734 V) and the detector armed. In
 that run VCTRL rose from 1.081 V to 1.45 V in the first 27 ns, the replica's
 error reached -655 ps at 43 ns, and the loop took about 200 ns to come back,
@@ -1116,17 +1116,24 @@ t = 0 with the reference low, the detector takes the first reference edge of
 the run as its first edge. With the replica a little short of one period, the
 feedback edge of the same launch then arrives before the next reference edge,
 so every cycle pairs a launch's own two edges and pumps up for nearly a whole
-period. In the product the start-up mask arms the detector on a falling
-reference edge, so the first edge it sees is always the feedback edge of a
-launch already in flight, and the lock run from reset locked at every corner.
+period. In the product the start-up mask arms the detector at the end of a
+reference pulse, between that launch's reference and feedback edges, so it
+pairs each feedback edge with the next reference edge while the error is
+within about half a period, and the lock run from reset locked at every
+corner.
 Fix, in the bench: the event run starts the detector unarmed, as LOOP_RST_N
-leaves it, and its own mask arms it on the third reference edge. The first
+leaves it, and its own mask arms it at the end of the third reference pulse.
+The first
 80 ns of the same event deck at slow_cold_high with that start (scratch run)
 kept the replica's error within -9.2 and +6.0 ps and VCTRL within 1.0717 and
 1.0769 V. The whole column bench at slow_cold_high was not run again with the
 fix. In the clean-clone CI run on 675192c the changed bench met every
 column row at the four locked corners, with the lock-run figures unchanged
 and the spans within 0.2 ps of the run that started the detector armed.
+The review benches that start near lock (``review_step``, ``review_events``,
+``step_error``) now take the same start from the column bench; their
+recorded runs in section 6 started the detector armed and have not been run
+again.
 
 5.5 Earlier runs
 ~~~~~~~~~~~~~~~~

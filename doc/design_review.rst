@@ -215,8 +215,8 @@ README, each with the run that made it.
        schematic line. On the drawn line (four locked corners) 871 to
        951 ps (±40 ps about 911 ps, design notes 2.12), runt margin 231 ps
        or more; at the four crossed corners 883.5 to 942.7 ps, runt margin
-       272 ps or more (design notes 5.4). ``decode_error_lsb`` of the column bench at every corner in
-       CI.
+       272 ps or more (design notes 5.4). ``decode_error_lsb`` of the column
+       bench at every corner in CI.
    * - CR2
      - high
      - Detector and pump balance their charge with FB 10 ps late at

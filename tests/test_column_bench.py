@@ -121,3 +121,9 @@ def test_event_run_needs_the_corner_files(monkeypatch):
     monkeypatch.setattr(column, "HEADER", None)
     with pytest.raises(MeasureError):
         column.event_deck([], 1.0)
+
+
+def test_the_loop_alone_starts_the_same_way():
+    lines = column.near_lock_start(0.95, loop="")
+    assert lines[0] == ".ic v(vctrl)=0.9500"
+    assert "v(xpfd.arm)=0 " in lines[1] and f"v(xpfd.armn)={column.VDD}" in lines[1]
