@@ -836,7 +836,9 @@ print and exit status are kept in ``build/crossed/BENCH/CORNER.log``. The
 misses are listed in section 5.6 and in ``signoff/pending``.
 
 One fault was found, in the column bench rather than the circuit
-(section 5.4); it is repaired. No block stopped working at any crossed corner.
+(section 5.4). It is repaired, and the whole column bench, run again at the
+four crossed corners with the repair, met every column row except power. No
+block stopped working at any crossed corner.
 
 5.1 Charge-pump buffer
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -1058,7 +1060,11 @@ time reaches 2.59 ns at slow_rc_low, as at slow (``ctrl_ready_time`` in
 ``signoff/pending``).
 
 The whole column bench gives the figures of Table 8 (lock run from reset,
-then events from a near-lock start).
+then events from a near-lock start). They come from ``make crossed-column``
+on commit 1ec4ea3, whose event run starts the detector unarmed (the repair
+described below); the design is that of 6ff5bdb. The activity shift is the
+replica's error during the events less its error before them, at one event
+every other cycle.
 
 .. list-table:: Table 8. Whole column (bench ``column``, extracted line, the rest schematic)
    :header-rows: 1
@@ -1068,47 +1074,55 @@ then events from a near-lock start).
      - Phase error (ps)
      - Span worst, mean (ps)
      - Decode error (LSB)
+     - Activity shift (ps)
      - Power (mW)
    * - fast_hot_low
      - 461.3, 28.9
      - 5.05
-     - 4008.1, 4006.8
+     - 4008.3, 4006.9
      - 0.201
+     - 21.68
      - 2.269
    * - slow_cold_high
      - 289.4, 0.4
      - 1.12
-     - 4016.0, 4006.8
-     - 1.182
+     - 4010.4, 4008.3
+     - 0.196
+     - -0.85
      - 2.638
    * - slow_rc_low
      - 225.4, 3.4
      - 2.85
-     - 3997.8, 3998.9
-     - 0.224
+     - 3997.7, 3998.9
+     - 0.225
+     - 8.30
      - 2.324
    * - fast_rc_high
      - 521.3, 4.5
      - 7.50
-     - 4005.3, 4004.1
+     - 4005.1, 4003.8
      - 0.177
+     - -2.27
      - 2.652
 
 Every corner locks to one period (0.998 to 1.000 T) from a start of 0.52 to
 0.93 T, with no spurious word and 32 of 32 mid-bin events decoded. At
 slow_rc_low the back-to-back pair (codes 28 and 4 on consecutive edges) gave
 one word, not two, and the bench counted one missed STOP. Read from the event
-run's waveforms: the first STOP launched the line and was decoded at its edge
-(358.05 ns); the second reached the STOP pin 2.55 ns after that capture edge,
-about 35 ps before the column was ready again (2.59 ns after capture, bench
-``ctrl``), and gave no launch and no word, as the pair's second STOP does at
-slow and slow_cold. A STOP on the next edge is lost while ready is low, which
-``ctrl_ready_time`` in ``signoff/pending`` already states.
+run's waveforms: the first STOP launched the line and was decoded at the
+clock edge of 358.03 ns; the second reached the STOP pin 2.57 ns after that
+capture edge, about 20 ps before the column was ready again (2.59 ns after
+capture, bench ``ctrl``), and gave no launch and no word, as the pair's second
+STOP does at slow and slow_cold. A STOP on the next edge is lost while ready
+is low, which ``ctrl_ready_time`` in ``signoff/pending`` already states. The
+other three crossed corners took both STOPs of the pair.
 
 **Fault: the event run's detector paired each launch with itself
-(slow_cold_high).** The decode error at slow_cold_high was 1.182 LSB against
-1 LSB. The event run started VCTRL at the value that the delay sweep gives for
-one period (1.0811 V; the loop locked at 1.0734 V) and the detector armed. In
+(slow_cold_high).** In the first run of ``make crossed-column``, on commit
+6ff5bdb, the decode error at slow_cold_high was 1.182 LSB against 1 LSB,
+with a worst span of 4016.0 ps. The event run started VCTRL at the value
+that the delay sweep gives for one period (1.0811 V; the loop locked at
+1.0734 V) and the detector armed. In
 that run VCTRL rose from 1.081 V to 1.45 V in the first 27 ns, the replica's
 error reached -655 ps at 43 ns, and the loop took about 200 ns to come back,
 so the events from 96 ns on met a loop still 136 ps off. Cause: armed at
@@ -1123,13 +1137,15 @@ within about half a period, and the lock run from reset locked at every
 corner.
 Fix, in the bench: the event run starts the detector unarmed, as LOOP_RST_N
 leaves it, and its own mask arms it at the end of the third reference pulse.
-The first
-80 ns of the same event deck at slow_cold_high with that start (scratch run)
+The first 80 ns of the same event deck at slow_cold_high with that start (scratch run)
 kept the replica's error within -9.2 and +6.0 ps and VCTRL within 1.0717 and
-1.0769 V. The whole column bench at slow_cold_high was not run again with the
-fix. In the clean-clone CI run on 675192c the changed bench met every
-column row at the four locked corners, with the lock-run figures unchanged
-and the spans within 0.2 ps of the run that started the detector armed.
+1.0769 V. With the fix the whole column bench at slow_cold_high gives a decode
+error of 0.196 LSB and a replica error of 1.29 ps before the events (Table 8).
+At the other three crossed corners the decode errors are within 0.001 LSB
+and the spans within 0.3 ps of the first run. In the clean-clone CI run on
+675192c the changed bench met every column row at the four locked corners,
+with the lock-run figures unchanged and the spans within 0.2 ps of the run
+that started the detector armed.
 The review benches that start near lock (``review_step``, ``review_events``,
 ``step_error``) now take the same start from the column bench; their
 recorded runs in section 6 started the detector armed and have not been run
@@ -1161,15 +1177,15 @@ Each of these is also missed at a locked corner and is listed in
   run (``column_rails_lock``), and events that begin 2.2 ns before the
   bench sees the loop settle at fast_hot_low and fast_rc_high
   (``event_settling_fast``)
-* the activity shift, 22.2 ps at fast_hot_low against 5 ps
-  (``activity_shift``)
+* the activity shift, 21.7 ps at fast_hot_low and 8.3 ps at slow_rc_low
+  against 5 ps (``activity_shift``)
 * the ready time after capture, 2.59 ns at slow_rc_low against 1.5 ns
   (``ctrl_ready_time``), which lost the second STOP of the back-to-back pair
   there
 * power, 2.27 to 2.65 mW against 1.5 mW (``tdc_column:spec:power``)
 
 The decode error of 1.182 LSB at slow_cold_high came from the bench's start
-and is repaired there (section 5.4).
+and is repaired there; with the repair it is 0.196 LSB (section 5.4).
 
 6 Review runs
 -------------
