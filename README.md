@@ -96,14 +96,18 @@ line alone drew about 1.76 mW with the 1.1 um reset device (design notes
 own, which should bring power under the limit, is not built yet.
 
 The run took 4093 s with nothing else on the machine, and at most eight
-ngspice ran at once. In the run on 370d88c (3933 s) the four column benches took 42 to 46 minutes each
+ngspice ran at once. A later clean-clone run on fd4ddcc, whose changes from
+675192c are documents, tests and one bench refactor, printed the same
+figures of every row of both configurations and the same event-run figures,
+and took 4417 s. In the
+run on 370d88c (3933 s) the four column benches took 42 to 46 minutes each
 (two ngspice a bench, the 650 ns lock run beside the event run), the eight
 dnl samples about 5 minutes each and the four runs of bench `clear` about
 10 minutes each, four at a time once the column benches had ended, and the
 drawn line's configuration about 25 minutes with four jobs, beside the
 event runs and the dnl samples.
-That run took 4093 s. Its event runs start the loop's detector unarmed, so
-that the detector's own mask arms it (design notes 5.4); against the earlier
+The event runs of 675192c start the loop's detector unarmed, so that the
+detector's own mask arms it (design notes 5.4); against the earlier
 clean-clone run on 2d79af7 (4048 s), which started it armed, the spans moved
 by at most 0.2 ps and the worst decode error at slow_cold from 0.242 to
 0.239 LSB, and every lock-run figure stayed the same. The run on 2d79af7,
