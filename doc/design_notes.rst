@@ -837,7 +837,8 @@ misses are listed in section 5.6 and in ``signoff/pending``.
 
 One fault was found, in the column bench rather than the circuit
 (section 5.4). It is repaired, and the whole column bench, run again at the
-four crossed corners with the repair, met every column row except power. No
+four crossed corners with the repair, met every row of that bench except
+power. No
 block stopped working at any crossed corner.
 
 5.1 Charge-pump buffer
@@ -1122,10 +1123,10 @@ other three crossed corners took both STOPs of the pair.
 6ff5bdb, the decode error at slow_cold_high was 1.182 LSB against 1 LSB,
 with a worst span of 4016.0 ps. The event run started VCTRL at the value
 that the delay sweep gives for one period (1.0811 V; the loop locked at
-1.0734 V) and the detector armed. In
-that run VCTRL rose from 1.081 V to 1.45 V in the first 27 ns, the replica's
-error reached -655 ps at 43 ns, and the loop took about 200 ns to come back,
-so the events from 96 ns on met a loop still 136 ps off. Cause: armed at
+1.0734 V) and the detector armed. In that run VCTRL rose from 1.081 V to
+1.45 V in the first 27 ns, the replica's error reached -655 ps at 43 ns, and
+the loop took about 200 ns to come back, so the events from 96 ns on met a
+loop still 136 ps off. Cause: armed at
 t = 0 with the reference low, the detector takes the first reference edge of
 the run as its first edge. With the replica a little short of one period, the
 feedback edge of the same launch then arrives before the next reference edge,
@@ -1137,9 +1138,9 @@ within about half a period, and the lock run from reset locked at every
 corner.
 Fix, in the bench: the event run starts the detector unarmed, as LOOP_RST_N
 leaves it, and its own mask arms it at the end of the third reference pulse.
-The first 80 ns of the same event deck at slow_cold_high with that start (scratch run)
-kept the replica's error within -9.2 and +6.0 ps and VCTRL within 1.0717 and
-1.0769 V. With the fix the whole column bench at slow_cold_high gives a decode
+The first 80 ns of the same event deck at slow_cold_high with that start
+(scratch run) kept the replica's error within -9.2 and +6.0 ps and VCTRL
+within 1.0717 and 1.0769 V. With the fix the whole column bench at slow_cold_high gives a decode
 error of 0.196 LSB and a replica error of 1.29 ps before the events (Table 8).
 At the other three crossed corners the decode errors are within 0.001 LSB
 and the spans within 0.3 ps of the first run. In the clean-clone CI run on
