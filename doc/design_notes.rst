@@ -838,8 +838,7 @@ misses are listed in section 5.6 and in ``signoff/pending``.
 One fault was found, in the column bench rather than the circuit
 (section 5.4). It is repaired, and the whole column bench, run again at the
 four crossed corners with the repair, met every row of that bench except
-power. No
-block stopped working at any crossed corner.
+power. No block stopped working at any crossed corner.
 
 5.1 Charge-pump buffer
 ~~~~~~~~~~~~~~~~~~~~~~
